@@ -19,25 +19,32 @@ cosim: $(COSIM)
 $(COSIM): rtl/survivor_ctrl.sv rtl/survivor_cosim.sv tb/build_cosim
 	tb/build_cosim build/cosim
 
-# Power up the whole reference, nominal or one seeded die. signoff draws at least two samples,
-# so a seeded run draws two dies with signoff's --seed SEED and prints the first one's figures.
+# Power up the whole reference once, nominal or one seeded die
+# A seeded run draws two dies with signoff's --seed SEED, the fewest that signoff draws, and prints the
+# first one's figures whatever the two-die statistic says; a missing figure still fails.
+POWERUP_AT := --at ramp_us=10 --at rst_us=20 --at tstop_us=400
+WATCH := python3 -m piesel.watch
+
 sim: $(COSIM)
 ifeq ($(SEED),)
-	$(SIGNOFF) sim $(CONFIG) powerup --corner $(CORNER) --out build/sim | \
-	    grep -E '(vref_mv|chosen_pair|startup_us|ready_us|idd_ua) ='
+	@echo "make sim: one power-up transient of the whole reference at $(CORNER), about 20 minutes of one core"
+	@status=0; $(WATCH) build/sim -- $(SIGNOFF) sim $(CONFIG) powerup --corner $(CORNER) $(POWERUP_AT) \
+	    -j 1 --out build/sim || status=$$?; \
+	python3 -m piesel.report sim build/sim $(CORNER) && exit $$status
 else
-	$(SIGNOFF) sim $(CONFIG) choice --corner $(CORNER) --samples 2 --seed $(SEED) -j 2 --out build/sim
-	grep -E '^(transient_pair|rule_pair|startup_us|choice_match|survivor_offset_mv) =' \
-	    build/sim/spec/choice/$(CORNER)_sample_1/command.log
+	@echo "make sim: DC contests and a power-up transient of two dies drawn with --seed $(SEED) at $(CORNER)"
+	@$(WATCH) build/sim -- $(SIGNOFF) sim $(CONFIG) choice --corner $(CORNER) --samples 2 --seed $(SEED) \
+	    -j 2 --out build/sim || true
+	@python3 -m piesel.report choice build/sim $(CORNER)
 endif
 
-# VREF error of one seeded die, first pair forced and after selection (two dies are drawn with
-# --seed SEED, as for sim; the first one's figures are printed)
+# VREF error of one seeded die, first pair forced and after selection, drawn as for make sim
 mc:
 	@test -n "$(SEED)" || { echo "make mc needs SEED=n" >&2; exit 2; }
-	$(SIGNOFF) sim $(CONFIG) mismatch --corner $(CORNER) --samples 2 --seed $(SEED) -j 2 --out build/mc
-	grep -E '^(forced_error_pct|vref_error_pct|survivor) =' \
-	    build/mc/spec/mismatch/$(CORNER)_sample_1/command.log
+	@echo "make mc: the mismatch set's runs of two dies drawn with --seed $(SEED) at $(CORNER)"
+	@$(WATCH) build/mc -- $(SIGNOFF) sim $(CONFIG) mismatch --corner $(CORNER) --samples 2 --seed $(SEED) \
+	    -j 2 --out build/mc || true
+	@python3 -m piesel.report mc build/mc $(CORNER)
 
 # Every test, then the sign-off
 test: pytest signoff

@@ -1,27 +1,28 @@
-"""One mismatch die: DC contests, the selection rule, and VREF over temperature.
+"""One mismatch die: DC contests, the selection rule, every pair in the loop, and VREF over temperature.
 
     python3 -m piesel.die mismatch     the mismatch set's figures for one die
     python3 -m piesel.die choice       the same contests, then the whole-circuit transient
-    python3 -m piesel.die mismatch --forced-sweep
-                                       also sweeps the forced pair over temperature
+    python3 -m piesel.die choice --slow-ramp
+                                       the same, with a 1 ms supply ramp and rst_n released at 5 us
 
 It runs where the sign-off tool starts a command bench: $SIGNOFF_HEADER and $SIGNOFF_NETLIST hold
 the corner's models, seed and cells, $SIGNOFF_DIR is the die's folder, and the project root is
-the working directory. Every simulation of one die runs in this one process, so the draw of the
-die is the same for each contest.
+the working directory. Every DC simulation of one die runs in this one process, so the draw of the
+die is the same for each state.
 """
 
 import math
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 from .accuracy import signed_worst_error_pct
 from .ngshared import Ngspice, SpiceError
-from .post import BenchError, check_core, core_ratio, powerup, read_transient, read_wrdata
+from .post import BenchError, check_core, powerup, read_transient
 from .selection import choice_match, margin, run_contests
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,21 +30,20 @@ NODESETS = ROOT / "benches" / "nodesets_top.inc"
 TARGET = 0.6
 PAIRS = 8
 CONTEST, CMP_ON = 16, 19
-TEMP_STEP = 13.0  # the tempco bench's step
-SWEEP_VECTORS = ("v(vref)", "v(xpiesel.vbg)", "@n.xpiesel.xcore.xma.nsg13_hv_pmos[ids]",
-                 "@n.xpiesel.xcore.xmo.nsg13_hv_pmos[ids]")
+TEMP_STEP = 13.0
+TEMP_RANGE = (-40.0, 105.0)
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-CMP_STEPS = 6
 BEFORE_CONTEST = 6e-6  # the comparator's warm-up of 4 cycles at 1 MHz, and 2 us to spare
 DECIDED = 100e-9  # the comparator's decision after the strobe's rise, its second stage about 25 ns
+PAST_READY = 30e-6  # a choice transient's least run after ready, past the closing settle
 PORTS = ("vref", "cmp", "core_ok_lv")
 UNIT_DEPTH = 5  # dots in xpiesel.xcore.x1x.xg1.xq1.t, a node inside a unit npn13G2
 # ngspice's last resort after gmin and source stepping, a 10 us transient from zero: in the sign-off
-# run of 3bdc10b it ran in 44 of the 96 dies and brought none of them to an operating point, and
-# it took most of the up to 10 minutes of CPU time that such a fast die used. A step size of 0
-# turns it off; the first three numbers keep ngspice's defaults, Newton's method with gmin and
-# source stepping, which Die.stepping then sets for each analysis.
+# run of 3bdc10b it ran in 44 of the 96 dies and brought none of them to an operating point. A step
+# size of 0 turns it off.
 NO_OPTRAN = "optran 1 1 1 0 1u 0"
+# Transient lengths of a choice die: the normal power-up, and the slow ramp with its early reset
+TRANSIENTS = {"normal": (10, 20, 340), "slow_ramp": (1000, 5, 1200)}
 
 
 class DieError(Exception):
@@ -66,10 +66,11 @@ def environment():
         raise DieError(f"{missing.args[0]} is not set; run this through the sign-off tool") from None
 
 
-def dc_deck(corner, nodesets=None):
+def dc_deck(corner, nodesets, shared=True):
     """The reference with every logic line on its own source, a vg pin and an eaout hold.
 
-    nodesets, the die's own file, follows the shared one and overrides it node by node.
+    nodesets is the die's own file. With shared, the benches' nodesets of the typical corner come
+    first and the die's file sets only the nodes that follow the logic lines.
     """
     lines = ["piesel die, DC contests",
              f".include {corner['header']}",
@@ -92,11 +93,11 @@ def dc_deck(corner, nodesets=None):
               "Rpin pin_src xpiesel.vg 1e15",
               "Vhold hold_mid xpiesel.vmid 0",
               "Rhold xpiesel.eaout hold_mid 1e15",
-              "",
-              f".include {NODESETS}"]
-    if nodesets:
-        lines.append(f".include {nodesets}")
-    # KLU as in the transient benches: with Sparse 1.3 the comparator's turn-on took minutes, not 21 s
+              ""]
+    if shared:
+        lines.append(f".include {NODESETS}")
+    lines.append(f".include {nodesets}")
+    # KLU as in the transient benches: with Sparse 1.3 an operating point took minutes, not seconds
     lines += [".param iload=0",
               ".option method=gear reltol=1e-4 klu",
               ".end"]
@@ -143,229 +144,179 @@ def kept_node(name):
 
 
 def nodeset_text(nodes):
-    entries = [f"v({name})={volts:.6g}" for name, volts in sorted(nodes.items())]
+    entries = [f"v({name})={volts:.9g}" for name, volts in sorted(nodes.items())]
     lines = ["* Nodesets of this die, written by piesel.die for its next operating point",
              ".nodeset " + " ".join(entries[:4])]
     lines += ["+ " + " ".join(entries[start:start + 4]) for start in range(4, len(entries), 4)]
     return "\n".join(lines) + "\n"
 
 
+def levels_for(vdd_logic, straight=(), crossed=(), contest=False):
+    """Logic lines for pairs on their straight and crossed switches; pair 0's straight line is active low.
+
+    The comparator stays off in every DC state: it plays no part in the decision current, and its
+    latch gives the operating point a second solution.
+    """
+    levels = [0.0] * 20
+    levels[0] = 0.0 if 0 in straight else vdd_logic
+    for pair in straight:
+        if pair:
+            levels[pair] = vdd_logic
+    for pair in crossed:
+        levels[PAIRS + pair] = vdd_logic
+    levels[CONTEST] = vdd_logic if contest else 0.0
+    return levels
+
+
+def temperature_points(start, low=TEMP_RANGE[0], high=TEMP_RANGE[1], step=TEMP_STEP):
+    """Temperatures outward from start to both ends, no two neighbours more than step apart.
+
+    Returns the two runs (towards high, towards low), each beginning next to start.
+    """
+    if not low <= start <= high:
+        raise ValueError(f"start {start} C lies outside {low} to {high} C")
+    runs = []
+    for end in (high, low):
+        count = math.ceil(round(abs(end - start) / step, 9))
+        runs.append([start + (end - start) * number / count for number in range(1, count + 1)])
+    return runs
+
+
 class Die:
     """The DC die in one ngspice instance.
 
-    An operating point after an alter starts again from the nodesets, and nodesets of another state
-    (logic lines, pairs on the folds, the comparator on) send Newton's method into minutes of gmin
-    stepping. Each new state therefore reloads the deck with nodesets from this die's last solution of
-    the same kind, loop or contest, with the nodes that follow the logic set for the new lines. The seed
-    draws the same die at every load.
+    Every state (logic lines, pin, temperature) is solved as an operating point after the deck is
+    sourced again with nodesets for that state: an operating point after an alter starts from the
+    deck's nodesets, and nodesets of another state (a pair on the folds, the loop open) send Newton's
+    method into gmin stepping or into the core's high-current state. Each state tries in turn:
+    nodesets from this die's last solution of the same kind, the benches' shared nodesets of the
+    typical corner, and then gmin and source stepping from the shared nodesets. The seed draws the
+    same die at every load.
     """
+
+    ATTEMPTS = ("own", "shared", "stepping")
 
     def __init__(self, corner):
         self.corner = corner
-        self.spice = Ngspice(corner["folder"] / "die.log")
+        folder = corner["folder"]
+        self.spice = Ngspice(folder / "die.log")
         self.spice.load_osdi(corner["pdk_root"])
         self.spice.command("set num_threads=1")
         self.spice.command(NO_OPTRAN)
-        self.deck = corner["folder"] / "die.sp"
-        self.nodesets = corner["folder"] / "die_nodesets.inc"
-        self.deck.write_text(dc_deck(corner, self.nodesets))
-        self.levels = [0.0] * 20
-        self.pin = None
-        self.loaded = None
+        self.nodesets = folder / "die_nodesets.inc"
+        self.decks = {"own": folder / "die.sp", "shared": folder / "die_shared.sp"}
+        self.decks["own"].write_text(dc_deck(corner, self.nodesets, shared=False))
+        self.decks["shared"].write_text(dc_deck(corner, self.nodesets, shared=True))
         self.solutions = {}
-        self.loop_pair = None
-        self.iterations = []
-        self.stepped = []
+        self.log = []
+        self.temp = corner["temp"]
 
-    def set_lines(self, straight=(), crossed=(), contest=False):
-        """Drive the logic lines: pair 0's straight line is active low, every other line high."""
-        high = self.corner["vdd_logic"]
-        levels = [0.0] * 20
-        levels[0] = 0.0 if 0 in straight else high
-        for pair in straight:
-            if pair:
-                levels[pair] = high
-        for pair in crossed:
-            levels[PAIRS + pair] = high
-        levels[CONTEST] = high if contest else 0.0
-        levels[CMP_ON] = high if contest else 0.0
-        self.drive(levels)
-
-    def drive(self, levels):
-        if self.loaded:
-            for line, level in enumerate(levels):
-                if level != self.levels[line]:
-                    self.spice.command(f"alter vctl{line} dc = {level}")
-        self.levels = list(levels)
-
-    def pin_vg(self, vg):
-        """Pin vg and hold eaout at vmid for a contest, or release both with None."""
-        self.pin = vg
-        if not self.loaded:
-            return
-        if vg is None:
-            self.spice.command("alter rpin = 1e15")
-            self.spice.command("alter rhold = 1e15")
-        else:
-            self.spice.command(f"alter vpin dc = {vg}")
-            self.spice.command("alter rpin = 1")
-            self.spice.command("alter rhold = 1e-3")
-
-    def kept_solution(self, kind, levels):
-        """Nodesets for these levels from this die's last solution of the kind, or of the loop."""
+    def load(self, attempt, levels, pin, kind):
+        """Source the deck with nodesets for this attempt, then drive the lines, the pin and the temperature."""
+        nodes = {}
         solution = self.solutions.get(kind) or self.solutions.get("loop")
-        nodes = {name: volts for name, volts in (solution or {}).items() if kept_node(name)}
+        if attempt == "own" and solution:
+            nodes.update({name: volts for name, volts in solution.items() if kept_node(name)})
         nodes.update(logic_nodes(levels, self.corner["vdd"], self.corner["vdd_logic"]))
         if solution:
             nodes.update(bank_nodes(levels, solution))
-        return nodes
-
-    def load(self, kind, levels):
-        """Source the deck with nodesets for these levels, then drive them and the pin."""
-        self.nodesets.write_text(nodeset_text(self.kept_solution(kind, levels)))
-        if self.loaded:
-            self.spice.command("destroy all")
-            self.spice.command("remcirc")
-        self.spice.command(f"source {self.deck}")
-        self.loaded = (kind, tuple(levels), self.pin)
-        self.levels = [0.0] * 20
-        self.drive(levels)
-        self.pin_vg(self.pin)
-
-    def solve(self, analysis, what):
-        """Run one analysis and keep its Newton iterations and any stepping that it needed."""
-        before = self.spice.iterations()
-        printed = self.spice.command(analysis)
-        self.iterations.append(self.spice.iterations() - before)
-        if any("stepping" in line for line in printed):
-            self.stepped.append(what)
-            print(f"note: {what} needed gmin or source stepping ({self.iterations[-1]} iterations)")
-
-    def stepping(self, allowed):
-        """Allow gmin and source stepping (ngspice's default, one dynamic series each) or forbid it.
-
-        A contest's operating point starts from a solution of the same state, and at the typical and
-        slow corners it converges in about 16 Newton iterations. At the fast corner each one needed
-        900 to 1,350 iterations of gmin stepping, about 23 minutes of CPU time a die, which the
-        sign-off run cannot hold for 30 dies. Contests therefore get Newton's method alone, limited
-        by ngspice's iteration count, and a die that needs more fails with its reason.
-        """
-        count = 1 if allowed else 0
+        if pin is not None:
+            nodes["xpiesel.vg"] = pin
+        self.nodesets.write_text(nodeset_text(nodes))
+        self.spice.command("destroy all")
+        self.spice.command("remcirc")
+        self.spice.command(f"source {self.decks['own' if attempt == 'own' else 'shared']}")
+        for line, level in enumerate(levels):
+            if level:
+                self.spice.command(f"alter vctl{line} dc = {level}")
+        if pin is not None:
+            self.spice.command(f"alter vpin dc = {pin}")
+            self.spice.command("alter rpin = 1")
+            self.spice.command("alter rhold = 1e-3")
+        if self.temp != self.corner["temp"]:
+            self.spice.command(f"option temp = {self.temp:.6g}")
+        count = 1 if attempt == "stepping" else 0
         self.spice.command(f"option gminsteps={count}")
         self.spice.command(f"option srcsteps={count}")
 
-    def comparator_on(self, levels):
-        """Reach the first contest state along a sweep of the comparator's enable line."""
-        start = list(levels)
-        start[CMP_ON] = 0.0
-        self.load("contest", start)
-        self.stepping(True)
-        high = self.corner["vdd_logic"]
-        self.solve(f"dc vctl{CMP_ON} 0 {high} {high / CMP_STEPS}", "the comparator's turn-on")
-        self.solutions["contest"] = self.spice.node_voltages()
-        self.loaded = None
+    def solve(self, what, levels, pin=None, kind="loop"):
+        """Solve one state by the first attempt that converges; keeps the solution under kind."""
+        errors = []
+        for attempt in self.ATTEMPTS:
+            if attempt == "own" and not self.solutions:
+                continue
+            self.load(attempt, levels, pin, kind)
+            before = self.spice.iterations()
+            started = time.process_time()
+            try:
+                self.spice.command("op")
+            except SpiceError as error:
+                errors.append(f"{attempt}: {error}")
+                continue
+            iterations = self.spice.iterations() - before
+            self.log.append((what, attempt, iterations))
+            note = "" if attempt != "stepping" else " (gmin or source stepping)"
+            print(f"{what}: {attempt} nodesets, {iterations} iterations, "
+                  f"{time.process_time() - started:.1f} s{note}", flush=True)
+            self.solutions[kind] = self.spice.node_voltages()
+            return
+        raise DieError(f"{what} found no operating point: " + "; ".join(errors))
 
-    def operating_point(self):
-        """Operating point of the present state; returns the core's branch current over 600 mV / R3."""
-        kind = "contest" if self.levels[CONTEST] > 0 else "loop"
-        levels = list(self.levels)
-        if kind == "contest" and kind not in self.solutions:
-            self.comparator_on(levels)
-        if self.loaded != (kind, tuple(levels), self.pin):
-            self.load(kind, levels)
-        self.stepping(kind != "contest")
-        try:
-            self.solve("op", f"the {kind} operating point")
-        except SpiceError as error:
-            if kind != "contest":
-                raise
-            raise DieError(f"a contest operating point did not converge by Newton's method from its "
-                           f"nodesets, with gmin and source stepping off ({error})") from None
-        self.solutions[kind] = self.spice.node_voltages()
+    def core_ratio(self):
+        """The loop branch's current over its expected value, 600 mV / R3."""
         branch = self.spice.value("@n.xpiesel.xcore.xma.nsg13_hv_pmos[ids]")
         output = self.spice.value("@n.xpiesel.xcore.xmo.nsg13_hv_pmos[ids]")
-        vbg = self.spice.value("v(xpiesel.vbg)")
-        return branch * vbg / (TARGET * output)
+        return branch * self.spice.value("v(xpiesel.vbg)") / (TARGET * output)
 
-    @staticmethod
-    def check(ratio, where):
-        """Fail a closed-loop state, or any point of a sweep, whose core rests below 90% or above 110%
-        of its expected current."""
+    def check_core(self, where):
+        """Fail a state whose core rests below 90% or above 110% of its expected current."""
         try:
-            check_core(ratio)
+            check_core(self.core_ratio())
         except BenchError as error:
             raise DieError(f"{error} {where}") from None
 
-    def closed_loop(self, pair):
-        """Pair in the loop at the corner's temperature: vref, the input offset and vg."""
-        self.set_lines(straight=(pair,))
-        self.pin_vg(None)
-        self.check(self.operating_point(), f"with pair {pair}")
-        self.loop_pair = pair
-        self.loop_vref = self.spice.value("v(vref)")
-        return {"vref": self.loop_vref,
+    def closed_loop(self, pair, temp=None):
+        """Pair in the loop: vref, the input offset va - vb and vg, at the corner's or a given temperature."""
+        self.temp = self.corner["temp"] if temp is None else temp
+        kind = "loop" if temp is None else f"loop {pair}"
+        where = f"with pair {pair} in the loop at {self.temp:g} C"
+        self.solve(f"pair {pair} in the loop at {self.temp:g} C", levels_for(self.corner["vdd_logic"], (pair,)),
+                   kind=kind)
+        self.check_core(where)
+        return {"vref": self.spice.value("v(vref)"),
                 "offset_mv": 1e3 * (self.spice.value("v(xpiesel.va)") - self.spice.value("v(xpiesel.vb)")),
                 "vg": self.spice.value("v(xpiesel.vg)")}
 
     def contest(self, a, b, vg):
-        """Both phases of a contest as operating points; returns (i1, i2, gm of pair a)."""
-        self.pin_vg(vg)
-        self.loop_pair = None
-        currents = []
-        for crossed in ((), (b,)):
-            straight = (a,) if crossed else (a, b)
-            self.set_lines(straight=straight, crossed=crossed, contest=True)
-            self.operating_point()
+        """Both phases of a contest as operating points; returns i1, i2 and the gm of a and b."""
+        self.temp = self.corner["temp"]
+        high = self.corner["vdd_logic"]
+        currents, gm = [], {}
+        for phase, (straight, crossed) in enumerate((((a, b), ()), ((a,), (b,))), start=1):
+            self.solve(f"contest {a} against {b}, phase {phase}", levels_for(high, straight, crossed, True),
+                       pin=vg, kind="contest")
             currents.append(self.spice.value("i(vhold)"))
-        gm = self.spice.value(f"@n.xpiesel.xbank.xpa{a}.nsg13_hv_pmos[gm]")
-        pinned = self.spice.value("v(xpiesel.vg)")
-        if abs(pinned - vg) > 2e-3:
-            raise DieError(f"vg moved {1e3 * (pinned - vg):.2f} mV from its closed-loop value in a contest")
-        return currents[0], currents[1], gm
+            if phase == 1:
+                gm = {pair: self.spice.value(f"@n.xpiesel.xbank.xpa{pair}.nsg13_hv_pmos[gm]") for pair in (a, b)}
+            pinned = self.spice.value("v(xpiesel.vg)")
+            if abs(pinned - vg) > 2e-3:
+                raise DieError(f"vg moved {1e3 * (pinned - vg):.2f} mV from its closed-loop value in a contest")
+        return currents[0], currents[1], gm[a], gm[b]
 
-    def sweep(self, pair):
-        """vref over -40 to 105 C with pair in the loop, swept outward from the corner's temperature.
+    def over_temperature(self, pair, at_corner):
+        """vref with pair in the loop at every temperature point, stepped outward from the corner's.
 
-        The sweeps run in a batch ngspice of the same deck and seed, so the same die: a dc temp
-        sweep crashes the shared ngspice 45 library on the kit's npn13G2, whose model card reads
-        temper, and operating points stepped under option temp, each starting from nodesets, fell
-        into the high-current state above 97.5 C on a die whose dc temp sweep holds to 105 C.
+        Each point starts from the nodesets of its neighbour towards the corner's temperature.
         """
-        if self.loop_pair != pair:
-            self.closed_loop(pair)
-        folder = self.corner["folder"]
-        self.nodesets.write_text(nodeset_text(self.kept_solution("loop", self.levels)))
-        start = self.corner["temp"]
-        saved = " ".join(SWEEP_VECTORS)
-        deck = dc_deck(self.corner, self.nodesets)
-        lines = [deck[:deck.rindex(".end")].rstrip("\n"),
-                 f"* vref over temperature with pair {pair} in the loop", f".save {saved}",
-                 ".control", "set num_threads=1"]
-        lines += [f"alter vctl{line} dc = {level}" for line, level in enumerate(self.levels) if level]
-        sweeps = []
-        for stop in (105.0, -40.0):
-            if stop != start:
-                # Cut the step towards zero, so that rounding never carries the last point past
-                # the end of the range, where ngspice would drop it
-                step = math.trunc(1e6 * (stop - start) / math.ceil(abs(stop - start) / TEMP_STEP)) / 1e6
-                sweeps.append(f"sweep_{len(sweeps)}.txt")
-                lines += [f"dc temp {start:g} {stop:g} {step:.10g}", f"wrdata {sweeps[-1]} {saved}"]
-        lines += [".endc", ".end"]
-        (folder / "sweep.sp").write_text("\n".join(lines) + "\n")
-        batch(self.corner, "sweep.sp", "sweep.log")
-        temps, volts = [], []
-        for name in sweeps:
-            scale, (vref, vbg, branch, output) = read_wrdata(folder / name, len(SWEEP_VECTORS))
-            self.check(core_ratio(vbg, branch, output), f"in {name}")
-            temps += list(scale)
-            volts += list(vref)
-        if not temps:
-            raise DieError("the temperature sweep has no points")
-        drift = 1e3 * (volts[0] - self.loop_vref)
-        if abs(drift) > 0.1:
-            raise DieError(f"the sweep's vref at {start:g} C differs from the closed loop's by "
-                           f"{drift:.3f} mV, so the two decks drew different dies")
-        return temps, volts
+        temps, volts = [self.corner["temp"]], [at_corner]
+        for run in temperature_points(self.corner["temp"]):
+            self.solutions[f"loop {pair}"] = self.solutions["loop"]
+            for temp in run:
+                temps.append(temp)
+                volts.append(self.closed_loop(pair, temp)["vref"])
+        self.temp = self.corner["temp"]
+        order = np.argsort(temps)
+        return [temps[index] for index in order], [volts[index] for index in order]
 
 
 def batch(corner, deck, log):
@@ -385,47 +336,86 @@ def contests(die, vg):
     measured = []
 
     def decide(a, b):
-        i1, i2, gm = die.contest(a, b, vg)
-        measured.append((i1, i2, margin(i1, i2, gm)))
+        i1, i2, gm_a, gm_b = die.contest(a, b, vg)
+        measured.append((i1, i2, margin(i1, i2, gm_a), gm_b))
         print(f"contest {len(measured)}: a={a} b={b} i1={i1:.4g} A i2={i2:.4g} A "
-              f"margin {1e3 * measured[-1][2]:.4f} mV")
+              f"margin {1e3 * measured[-1][2]:.4f} mV", flush=True)
         return i1 > 0, i2 > 0
 
     survivor, records = run_contests(decide)
-    return survivor, [{"a": r[0], "b": r[1], "d1": r[2], "d2": r[3], "loser": r[4], "i1": i1,
-                       "i2": i2, "margin": size} for r, (i1, i2, size) in zip(records, measured)]
+    return survivor, [{"a": r[0], "b": r[1], "d1": r[2], "d2": r[3], "loser": r[4], "i1": i1, "i2": i2,
+                       "margin": size, "gm_b": gm_b} for r, (i1, i2, size, gm_b) in zip(records, measured)]
 
 
-def dc_die(corner, forced_sweep=False, survivor_sweep=True):
-    """Forced pair, contests, survivor and its temperature sweep; returns figures and records.
+def rest_offsets_mv(records, offsets_mv):
+    """The rest of the amplifier's offset from each pair that sat at position B, in mV.
 
-    A choice die needs only the contests and the survivor, so it leaves out the survivor's sweep,
-    which takes about 180 s of CPU time at the typical corner (13 s a temperature step).
+    A pair at B adds its own offset to phase 1 and takes it away in phase 2, so its offset is
+    (i1 - i2) / (2 gm); the rest is its closed-loop offset minus that. A pair that sat at B more
+    than once gives one value, from its first contest there.
+    """
+    rests = {}
+    for record in records:
+        pair = record["b"]
+        if pair not in rests:
+            own = (record["i1"] - record["i2"]) / (2 * record["gm_b"])
+            rests[pair] = offsets_mv[pair] - 1e3 * own
+    if not rests:
+        raise DieError("no pair sat at position B")
+    return rests
+
+
+def selection_loss_mv(survivor, offsets_mv):
+    """The survivor's closed-loop |offset| minus the smallest of the eight."""
+    if len(offsets_mv) != PAIRS:
+        raise DieError(f"{len(offsets_mv)} closed-loop offsets, {PAIRS} expected")
+    sizes = [abs(value) for value in offsets_mv]
+    return sizes[survivor] - min(sizes)
+
+
+def dc_die(corner, full=True):
+    """Forced pair, contests, survivor; with full, every pair in the loop and the survivor over temperature.
+
+    A choice die needs only the contests and the survivor.
     """
     die = Die(corner)
     forced = die.closed_loop(0)
     print(f"pair 0 in the loop: vref {1e3 * forced['vref']:.4f} mV, offset {forced['offset_mv']:.4f} mV")
     figures = {"forced_error_pct": 100 * (forced["vref"] / TARGET - 1)}
-    if forced_sweep:
-        temps, volts = die.sweep(0)
-        figures["forced_error_pct"] = signed_worst_error_pct(volts, TARGET)
 
     survivor, records = contests(die, forced["vg"])
-    chosen = die.closed_loop(survivor)
-    if survivor_sweep:
-        temps, volts = die.sweep(survivor)
-        for temp, volt in sorted(zip(temps, volts)):
-            print(f"survivor {survivor} at {temp:.1f} C: vref {1e3 * volt:.4f} mV")
-        figures["vref_error_pct"] = signed_worst_error_pct(volts, TARGET)
+    figures.update({"survivor": survivor, "margin_mv": 1e3 * min(record["margin"] for record in records)})
+    if not full:
+        figures["survivor_offset_mv"] = die.closed_loop(survivor)["offset_mv"]
+        return figures, records, forced
+
+    # Put every pair in the loop
+    loops = [forced] + [die.closed_loop(pair) for pair in range(1, PAIRS)]
+    offsets = [loop["offset_mv"] for loop in loops]
+    for pair, loop in enumerate(loops):
+        print(f"pair {pair} in the loop: vref {1e3 * loop['vref']:.4f} mV, offset {loop['offset_mv']:.4f} mV")
+    rests = rest_offsets_mv(records, offsets)
+    for pair, rest in rests.items():
+        print(f"rest of the amplifier from pair {pair} at B: {rest:.4f} mV")
+
+    # Step the survivor over temperature, starting from its own closed loop
+    die.closed_loop(survivor)
+    temps, volts = die.over_temperature(survivor, loops[survivor]["vref"])
+    for temp, volt in zip(temps, volts):
+        print(f"survivor {survivor} at {temp:.1f} C: vref {1e3 * volt:.4f} mV")
     figures.update({
-        "survivor": survivor,
-        "survivor_offset_mv": chosen["offset_mv"],
-        "margin_mv": 1e3 * min(record["margin"] for record in records),
+        "vref_error_pct": signed_worst_error_pct(volts, TARGET),
+        "survivor_offset_mv": offsets[survivor],
+        "selection_loss_mv": selection_loss_mv(survivor, offsets),
+        "rest_offset_mv": float(np.mean(list(rests.values()))),
+        "best_offset_mv": min(offsets, key=abs),
     })
+    stepped = sum(attempt == "stepping" for _, attempt, _ in die.log)
+    print(f"note: {len(die.log)} operating points, {stepped} of them with gmin or source stepping")
     return figures, records, forced
 
 
-def transient_deck(corner, tstop_us):
+def transient_deck(corner, ramp_us, rst_us, tstop_us):
     """The power-up deck of the benches, with this die's header, cells and the logic library."""
     body = (ROOT / "benches" / "powerup.sp").read_text().splitlines()
     kept = []
@@ -433,11 +423,19 @@ def transient_deck(corner, tstop_us):
         if line.startswith(".include cells/piesel.spice"):
             continue
         if line.startswith(".param ramp_us"):
-            line = f".param ramp_us = 10 rst_us = 20 tstop_us = {tstop_us}"
+            line = f".param ramp_us = {ramp_us} rst_us = {rst_us} tstop_us = {tstop_us}"
         kept.append(line.replace("$ROOT", str(ROOT)))
     head = ["piesel die, power-up transient", f".include {corner['header']}",
             f".include {corner['netlist']}", f".include {ROOT / 'cells' / 'piesel.spice'}"]
     return "\n".join(head + kept) + "\n"
+
+
+def strobe_edges(t, strobe, half):
+    """Times of the strobe's rises and falls through half."""
+    above = strobe >= half
+    rises = t[1:][~above[:-1] & above[1:]]
+    falls = t[1:][above[:-1] & ~above[1:]]
+    return list(rises), list(falls)
 
 
 def transient_contests(folder):
@@ -447,13 +445,11 @@ def transient_contests(folder):
     high = strobe.max()
     if high < 0.5:
         raise DieError("no strobe in the transient")
-    half = high / 2
 
     # Sample cmp at the last point before each strobe falls, on the clock edge where the logic
     # samples it. The latch decides within DECIDED of the strobe's rise and holds until its fall;
     # the transient's step may be long there, so any point of that span serves.
-    rises = [t[index + 1] for index in range(len(t) - 1) if strobe[index] < half <= strobe[index + 1]]
-    falls = [t[index + 1] for index in range(len(t) - 1) if strobe[index] >= half > strobe[index + 1]]
+    rises, falls = strobe_edges(t, strobe, high / 2)
     if len(falls) != 2 * (PAIRS - 1):
         raise DieError(f"{len(falls)} strobes in the transient, {2 * (PAIRS - 1)} expected")
     decisions = []
@@ -461,8 +457,8 @@ def transient_contests(folder):
         rise = max((time for time in rises if time < edge), default=None)
         if rise is None:
             raise DieError(f"no strobe rise before its fall at {edge * 1e6:.2f} us")
-        before = [value for time, value in zip(t, cmp) if rise + DECIDED <= time < edge - 10e-9]
-        if not before:
+        before = cmp[(t >= rise + DECIDED) & (t < edge - 10e-9)]
+        if before.size == 0:
             raise DieError(f"no cmp sample before the strobe at {edge * 1e6:.2f} us")
         decisions.append(before[-1] > high / 2)
     phases = iter(zip(decisions[0::2], decisions[1::2]))
@@ -473,30 +469,33 @@ def forced_vref(folder):
     """The transient's vref with pair 0 in the loop, before the comparator's warm-up.
 
     The logic turns the comparator on CMP_WARMUP_CYCLES (4 us) before the first contest, and that
-    moves vref by about 0.2 mV (0.27 mV at typ with nominal devices), so the sample is taken
-    BEFORE_CONTEST ahead of the first contest.
+    moves vref by about 0.2 mV, so the sample is taken BEFORE_CONTEST ahead of the first contest.
     """
     t, columns = read_transient(folder / "powerup.txt", 13)
     vref, contest = columns[0], columns[4]
     high = contest.max()
     if high < 0.5:
         raise DieError("no contest in the transient")
-    first = t[next(index for index, value in enumerate(contest) if value > high / 2)]
+    first = t[np.argmax(contest > high / 2)]
     before = np.nonzero(t <= first - BEFORE_CONTEST)[0]
     if before.size == 0:
         raise DieError(f"no point {1e6 * BEFORE_CONTEST:g} us before the first contest")
     return float(vref[before[-1]])
 
 
-def choice(corner):
+def choice(corner, transient="normal"):
     """DC contests and the whole-circuit transient of the same die."""
-    figures, records, forced = dc_die(corner, survivor_sweep=False)
+    figures, records, forced = dc_die(corner, full=False)
 
     # Run the transient in its own ngspice, with the same header and so the same draw
     deck = corner["folder"] / "transient.sp"
-    deck.write_text(transient_deck(corner, 400))
+    ramp_us, rst_us, tstop_us = TRANSIENTS[transient]
+    deck.write_text(transient_deck(corner, ramp_us, rst_us, tstop_us))
     batch(corner, deck.name, "transient.log")
     measured = powerup(corner["folder"])
+    if measured["ready_us"] * 1e-6 + PAST_READY > tstop_us * 1e-6:
+        raise DieError(f"ready rises at {measured['ready_us']:.1f} us, less than "
+                       f"{1e6 * PAST_READY:g} us before the transient's end at {tstop_us} us")
 
     forced_transient = forced_vref(corner["folder"])
     drift = 1e3 * (forced_transient - forced["vref"])
@@ -515,6 +514,7 @@ def choice(corner):
     print(f"survivor: rule {figures['survivor']}, transient {int(measured['chosen_pair'])}")
     return {"choice_match": match, "survivor_offset_mv": figures["survivor_offset_mv"],
             "margin_mv": figures["margin_mv"], "startup_us": measured["startup_us"],
+            "ready_us": measured["ready_us"], "vref_mv": measured["vref_mv"],
             "transient_pair": measured["chosen_pair"], "rule_pair": figures["survivor"]}
 
 
@@ -526,9 +526,9 @@ def main(argv=None):
     try:
         corner = environment()
         if argv[0] == "mismatch":
-            figures = dc_die(corner, forced_sweep="--forced-sweep" in argv)[0]
+            figures = dc_die(corner)[0]
         else:
-            figures = choice(corner)
+            figures = choice(corner, "slow_ramp" if "--slow-ramp" in argv else "normal")
     except (DieError, SpiceError, BenchError, ValueError) as error:
         print(f"die failed: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from piesel.die import ROOT, Die, DieError, contests, dc_deck, transient_contests, transient_deck
+from piesel.die import (ROOT, Die, DieError, contests, dc_deck, levels_for, rest_offsets_mv, selection_loss_mv,
+                        temperature_points, transient_contests, transient_deck)
 from piesel.post import BenchError
 from piesel.selection import margin, rule_from_offsets
 
@@ -36,26 +37,28 @@ def instance(text, name):
 
 # DC deck
 
-def test_dc_deck_title_and_includes():
-    lines = dc_deck(CORNER).splitlines()
+@pytest.mark.parametrize("shared", [True, False])
+def test_dc_deck_title_and_includes(shared):
+    lines = dc_deck(CORNER, "/die/nodesets.inc", shared).splitlines()
     assert lines[0] == "piesel die, DC contests"
     assert lines[-1] == ".end"
     includes = [line.split(None, 1)[1] for line in lines if line.startswith(".include")]
-    assert includes == ["/corner/header.spice", "/corner/cells.spice", str(ROOT / "cells" / "piesel.spice"),
-                        str(ROOT / "benches" / "nodesets_top.inc")]
-    assert all(Path(path).is_file() for path in includes[2:])
+    expected = ["/corner/header.spice", "/corner/cells.spice", str(ROOT / "cells" / "piesel.spice")]
+    expected += [str(ROOT / "benches" / "nodesets_top.inc")] if shared else []
+    assert includes == expected + ["/die/nodesets.inc"]
+    assert all(Path(path).is_file() for path in includes[2:-1])
 
 
 def test_dc_deck_reference_matches_transient():
     # The seed draws the same die only when both decks place the reference alike and first.
-    deck = dc_deck(CORNER)
+    deck = dc_deck(CORNER, "/die/nodesets.inc")
     assert instance(deck, "Xpiesel") == instance(POWERUP.read_text(), "Xpiesel")
     elements = [line for line in statements(deck)[1:] if not line.startswith(".")]
     assert elements[0].startswith("Xpiesel ")
 
 
 def test_dc_deck_drives_every_logic_line():
-    deck = dc_deck(CORNER)
+    deck = dc_deck(CORNER, "/die/nodesets.inc")
     for line in range(20):
         assert instance(deck, f"Vctl{line}").split()[1:] == [f"ctl_src{line}", "0", "0"]
         assert instance(deck, f"Rctl{line}").split()[1:] == [f"ctl_src{line}", f"ctl{line}", "1k"]
@@ -63,7 +66,7 @@ def test_dc_deck_drives_every_logic_line():
 
 
 def test_dc_deck_contest_setup_starts_open():
-    deck = dc_deck(CORNER)
+    deck = dc_deck(CORNER, "/die/nodesets.inc")
     assert instance(deck, "Rpin").split()[1:] == ["pin_src", "xpiesel.vg", "1e15"]
     assert instance(deck, "Rhold").split()[1:] == ["xpiesel.eaout", "hold_mid", "1e15"]
     assert instance(deck, "Vhold").split()[1:3] == ["hold_mid", "xpiesel.vmid"]
@@ -73,22 +76,27 @@ def test_dc_deck_contest_setup_starts_open():
 # Transient deck
 
 def test_transient_deck_replaces_title_includes_and_times():
-    deck = transient_deck(CORNER, 400)
+    deck = transient_deck(CORNER, 10, 20, 340)
     lines = deck.splitlines()
     assert lines[0] == "piesel die, power-up transient"
     assert lines[1:4] == [".include /corner/header.spice", ".include /corner/cells.spice",
                           f".include {ROOT / 'cells' / 'piesel.spice'}"]
     assert sum(line.startswith(".include") for line in lines) == 3
     params = [line for line in lines if line.startswith(".param")]
-    assert params == [".param ramp_us = 10 rst_us = 20 tstop_us = 400"]
+    assert params == [".param ramp_us = 10 rst_us = 20 tstop_us = 340"]
     assert "$ROOT" not in deck
     assert f'simulation="{ROOT}/build/cosim/survivor_cosim.so"' in deck
+
+
+def test_transient_deck_slow_ramp_times():
+    params = [line for line in transient_deck(CORNER, 1000, 5, 1200).splitlines() if line.startswith(".param")]
+    assert params == [".param ramp_us = 1000 rst_us = 5 tstop_us = 1200"]
 
 
 def test_transient_deck_keeps_the_rest_of_the_bench():
     bench = POWERUP.read_text().splitlines()
     kept = [line for line in bench[1:] if not line.startswith((".include", ".param ramp_us"))]
-    deck = transient_deck(CORNER, 250).splitlines()[4:]
+    deck = transient_deck(CORNER, 10, 20, 250).splitlines()[4:]
     assert [line for line in deck if not line.startswith(".param ramp_us")] == \
         [line.replace("$ROOT", str(ROOT)) for line in kept]
     assert any(line.startswith("wrdata powerup.txt") for line in deck)
@@ -96,43 +104,17 @@ def test_transient_deck_keeps_the_rest_of_the_bench():
 
 # Logic lines
 
-class Recorder:
-    """Stands in for ngspice and keeps the commands."""
-
-    def __init__(self):
-        self.commands = []
-
-    def command(self, text):
-        self.commands.append(text)
+def high_lines(levels):
+    return [line for line, level in enumerate(levels) if level == 1.2]
 
 
-def die_at_rest():
-    die = Die.__new__(Die)
-    die.corner = CORNER
-    die.spice = Recorder()
-    die.levels = [0.0] * 20
-    die.loaded = ("loop", tuple(die.levels), None)
-    return die
+def test_levels_pair_zero_is_active_low():
+    assert high_lines(levels_for(1.2, (0,))) == []
+    assert high_lines(levels_for(1.2)) == [0]
 
 
-def high_lines(die):
-    return [line for line, level in enumerate(die.levels) if level == 1.2]
-
-
-def test_set_lines_pair_zero_is_active_low():
-    die = die_at_rest()
-    die.set_lines(straight=(0,))
-    assert die.spice.commands == []
-    die.set_lines()
-    assert die.spice.commands == ["alter vctl0 dc = 1.2"]
-    assert high_lines(die) == [0]
-
-
-def test_set_lines_closed_loop_on_another_pair():
-    die = die_at_rest()
-    die.set_lines(straight=(5,))
-    assert high_lines(die) == [0, 5]
-    assert die.spice.commands == ["alter vctl0 dc = 1.2", "alter vctl5 dc = 1.2"]
+def test_levels_closed_loop_on_another_pair():
+    assert high_lines(levels_for(1.2, (5,))) == [0, 5]
 
 
 @pytest.mark.parametrize("a, b, first, second", [
@@ -140,32 +122,74 @@ def test_set_lines_closed_loop_on_another_pair():
     (0, 3, [3], [11]),
     (4, 0, [4], [0, 4, 8]),
 ])
-def test_set_lines_contest_phases(a, b, first, second):
-    die = die_at_rest()
-    die.set_lines(straight=(a, b), contest=True)
-    assert high_lines(die) == first + [16, 19]
-
-    # Cross b for the second phase, which changes only b's two lines
-    die.spice.commands.clear()
-    die.set_lines(straight=(a,), crossed=(b,), contest=True)
-    assert high_lines(die) == second + [16, 19]
-    assert sorted(int(command.split()[1][4:]) for command in die.spice.commands) == [b, 8 + b]
+def test_levels_contest_phases_keep_the_comparator_off(a, b, first, second):
+    assert high_lines(levels_for(1.2, (a, b), (), True)) == first + [16]
+    assert high_lines(levels_for(1.2, (a,), (b,), True)) == second + [16]
 
 
-def test_set_lines_return_to_loop_clears_contest_lines():
-    die = die_at_rest()
-    die.set_lines(straight=(3,), crossed=(6,), contest=True)
-    die.spice.commands.clear()
-    die.set_lines(straight=(3,))
-    assert high_lines(die) == [0, 3]
-    assert die.spice.commands == ["alter vctl14 dc = 0.0", "alter vctl16 dc = 0.0", "alter vctl19 dc = 0.0"]
+def test_levels_never_drive_reset_strobe_or_the_comparator():
+    levels = levels_for(1.2, range(8), range(8), True)
+    assert levels[17] == levels[18] == levels[19] == 0.0
+    assert high_lines(levels) == [line for line in range(20) if line not in (0, 17, 18, 19)]
 
 
-def test_set_lines_never_drives_reset_or_strobe():
-    die = die_at_rest()
-    die.set_lines(straight=range(8), crossed=range(8), contest=True)
-    assert die.levels[17] == 0.0 and die.levels[18] == 0.0
-    assert high_lines(die) == [line for line in range(20) if line not in (0, 17, 18)]
+# Temperature points
+
+@pytest.mark.parametrize("start, hot, cold", [(27.0, 6, 6), (-40.0, 12, 0), (105.0, 0, 12), (100.0, 1, 11)])
+def test_temperature_points_reach_both_ends_within_a_step(start, hot, cold):
+    up, down = temperature_points(start)
+    assert (len(up), len(down)) == (hot, cold)
+    points = sorted([start] + up + down)
+    assert points[0] == pytest.approx(-40.0) and points[-1] == pytest.approx(105.0)
+    assert max(np.diff(points)) <= 13.0 + 1e-9
+    assert all(abs(second - first) <= 13.0 + 1e-9 for run in (up, down)
+               for first, second in zip([start] + run, run))
+
+
+def test_temperature_points_step_outward():
+    up, down = temperature_points(27.0)
+    assert up == sorted(up) and down == sorted(down, reverse=True)
+    assert up[-1] == 105.0 and down[-1] == -40.0
+
+
+def test_temperature_points_outside_the_range_fail():
+    with pytest.raises(ValueError, match="outside"):
+        temperature_points(110.0)
+
+
+# Selection loss and the rest of the amplifier
+
+def test_selection_loss_is_the_survivor_against_the_best_pair():
+    offsets = [0.9, -0.2, 0.45, -0.05, 0.3, 1.1, -0.7, 0.15]
+    assert selection_loss_mv(5, offsets) == pytest.approx(1.05)
+    assert selection_loss_mv(3, offsets) == pytest.approx(0.0)
+    assert selection_loss_mv(1, offsets) == pytest.approx(0.15)
+
+
+def test_selection_loss_needs_eight_offsets():
+    with pytest.raises(DieError, match="7 closed-loop offsets"):
+        selection_loss_mv(0, [0.1] * 7)
+
+
+def test_rest_offsets_from_the_pairs_at_b():
+    # Contest currents of a linear amplifier: each pair at B gives back the rest exactly
+    die = OffsetDie()
+    _, records = contests(die, 2.1)
+    closed = [value + REST for value in OFFSETS]
+    rests = rest_offsets_mv(records, closed)
+    assert set(rests) == {record["b"] for record in records}
+    assert all(value == pytest.approx(REST) for value in rests.values())
+
+
+def test_rest_offsets_take_the_sign_of_the_pair_at_b():
+    # A pair at B whose offset is read with the wrong sign would give 2 VosB + rest
+    records = [{"b": 3, "i1": GM * 1e-3 * (0.2 + 0.5 + 0.1), "i2": GM * 1e-3 * (0.2 - 0.5 + 0.1), "gm_b": GM}]
+    assert rest_offsets_mv(records, [0.0, 0.0, 0.0, 0.6, 0.0, 0.0, 0.0, 0.0]) == {3: pytest.approx(0.1)}
+
+
+def test_rest_offsets_without_a_pair_at_b_fail():
+    with pytest.raises(DieError, match="position B"):
+        rest_offsets_mv([], [0.0] * 8)
 
 
 # DC contests
@@ -180,7 +204,7 @@ class OffsetDie:
         self.calls.append((a, b, vg))
         i1 = GM * (OFFSETS[a] + OFFSETS[b] + REST) * 1e-3
         i2 = GM * (OFFSETS[a] - OFFSETS[b] + REST) * 1e-3
-        return i1, i2, GM
+        return i1, i2, GM, GM
 
 
 def test_contests_follow_the_rule():
@@ -292,108 +316,7 @@ def test_transient_contests_short_record_raises(tmp_path, wrdata):
         transient_contests(tmp_path)
 
 
-# Core current checks
-
-class RatioDie(Die):
-    """A die whose operating points return given core current ratios, at the given vref."""
-
-    def __init__(self, ratios):
-        self.corner = dict(CORNER, temp=27.0)
-        self.ratios = list(ratios)
-        self.levels = [0.0] * 20
-        self.loaded = ("loop", tuple(self.levels), None, 27.0)
-        self.spice = Recorder()
-        self.spice.value = lambda name: 0.6
-        self.solutions = {"loop": {}}
-        self.temp = 27.0
-        self.pin = None
-        self.loop_pair = None
-
-    def operating_point(self):
-        return self.ratios.pop(0)
-
-
-@pytest.mark.parametrize("ratio", [0.85, 1.15, 0.05, 3.0])
-def test_closed_loop_fails_outside_the_core_current_window(ratio):
-    with pytest.raises(DieError, match="with pair 2"):
-        RatioDie([ratio]).closed_loop(2)
-
-
-@pytest.mark.parametrize("ratio", [0.91, 1.0, 1.09])
-def test_closed_loop_passes_inside_the_core_current_window(ratio):
-    assert RatioDie([ratio]).closed_loop(2)["vref"] == 0.6
-
-
-def sweep_die(tmp_path, corner_temp=27.0):
-    die = RatioDie([1.0])
-    die.corner = dict(CORNER, temp=corner_temp, folder=tmp_path, vdd=3.3)
-    die.deck = tmp_path / "die.sp"
-    die.nodesets = tmp_path / "die_nodesets.inc"
-    die.solutions = {"loop": {"xpiesel.vg": 2.16, "xpiesel.fold_a": 0.95, "xpiesel.fold_b": 0.95,
-                              "xpiesel.tail": 1.5}}
-    return die
-
-
-def fake_batch(ratios, vref=0.6):
-    """A batch ngspice that writes the sweeps with the given core ratios, point by point."""
-    def run(corner, deck, log):
-        text = (corner["folder"] / deck).read_text()
-        sweeps = [line.split() for line in text.splitlines() if line.startswith("dc temp")]
-        for number, (_, _, start, stop, step) in enumerate(sweeps):
-            # ngspice's dc sweep: points until the next one would pass stop
-            start, stop, step = float(start), float(stop), float(step)
-            temps = [start]
-            while (temps[-1] + step - stop) * np.sign(step) <= 1e-9 * abs(step):
-                temps.append(temps[-1] + step)
-            ratio = ratios.get(number, np.ones(len(temps)))
-            rows = [[t, vref + 1e-5 * (t - 27), t, 0.6, t, 6e-6 * r, t, 6e-6] for t, r in zip(temps, ratio)]
-            np.savetxt(corner["folder"] / f"sweep_{number}.txt", rows)
-    return run
-
-
-def test_sweep_runs_both_ways_from_the_corner(tmp_path, monkeypatch):
-    monkeypatch.setattr("piesel.die.batch", fake_batch({}))
-    die = sweep_die(tmp_path)
-    temps, volts = die.sweep(3)
-    deck = (tmp_path / "sweep.sp").read_text()
-    assert "dc temp 27 105 13" in deck and "dc temp 27 -40 -11.166666" in deck
-    assert "alter vctl0 dc = 1.2" in deck and "alter vctl3 dc = 1.2" in deck
-    assert deck.count("alter vctl") == 2
-    assert deck.splitlines()[0] == "piesel die, DC contests" and deck.rstrip().endswith(".end")
-    assert min(temps) == pytest.approx(-40, abs=0.01) and max(temps) == pytest.approx(105, abs=0.01)
-    assert len(temps) == len(volts) == 7 + 7
-
-
-@pytest.mark.parametrize("corner_temp", [105.0, -40.0])
-def test_sweep_from_an_end_of_the_range_runs_once(tmp_path, monkeypatch, corner_temp):
-    # The fake's vref equals the closed loop's 0.6 V at the corner's temperature
-    monkeypatch.setattr("piesel.die.batch", fake_batch({}, vref=0.6 - 1e-5 * (corner_temp - 27)))
-    temps, _ = sweep_die(tmp_path, corner_temp).sweep(3)
-    assert (tmp_path / "sweep.sp").read_text().count("dc temp") == 1
-    assert min(temps) == pytest.approx(-40, abs=0.01) and max(temps) == pytest.approx(105, abs=0.01)
-    assert len(temps) == 13
-
-
-@pytest.mark.parametrize("sweep, bad", [(0, 1.15), (1, 0.85), (0, 1.5), (1, 0.3)])
-def test_sweep_fails_on_a_point_outside_the_window(tmp_path, monkeypatch, sweep, bad):
-    ratios = np.ones(7)
-    ratios[-1] = bad
-    monkeypatch.setattr("piesel.die.batch", fake_batch({sweep: ratios}))
-    with pytest.raises(DieError, match=f"sweep_{sweep}.txt"):
-        sweep_die(tmp_path).sweep(3)
-
-
-def test_sweep_of_another_die_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr("piesel.die.batch", fake_batch({}, vref=0.6003))
-    with pytest.raises(DieError, match="different dies"):
-        sweep_die(tmp_path).sweep(3)
-
-
-def test_sweep_without_its_output_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr("piesel.die.batch", lambda corner, deck, log: None)
-    with pytest.raises(BenchError, match="missing"):
-        sweep_die(tmp_path).sweep(3)
-
+# Nodesets
 
 @pytest.mark.parametrize("name, kept", [
     ("vref", True), ("core_ok_lv", True), ("xpiesel.vg", True), ("xpiesel.xcore.ma", True),
@@ -403,51 +326,6 @@ def test_sweep_without_its_output_fails(tmp_path, monkeypatch):
 def test_nodesets_skip_the_unit_transistors_inside(name, kept):
     from piesel.die import kept_node
     assert kept_node(name) is kept
-
-
-# Stepping in contests
-
-class FailingSpice(Recorder):
-    """Stands in for ngspice: every op fails, as one that found no solution."""
-
-    def command(self, text):
-        super().command(text)
-        if text == "op":
-            from piesel.ngshared import SpiceError
-            raise SpiceError("'op' failed: Note: Transient op started")
-        return []
-
-    def iterations(self):
-        return 0
-
-
-def stepping_die(levels):
-    die = Die.__new__(Die)
-    die.corner = CORNER
-    die.spice = FailingSpice()
-    die.levels = levels
-    die.pin = 2.16
-    die.solutions = {"loop": {}, "contest": {}}
-    die.loaded = ("contest" if levels[16] else "loop", tuple(levels), 2.16)
-    die.iterations, die.stepped = [], []
-    return die
-
-
-def test_contest_operating_point_runs_without_stepping_and_fails_as_a_die():
-    levels = [0.0] * 20
-    levels[16] = levels[19] = 1.2
-    die = stepping_die(levels)
-    with pytest.raises(DieError, match="gmin and source stepping off"):
-        die.operating_point()
-    assert die.spice.commands[-3:] == ["option gminsteps=0", "option srcsteps=0", "op"]
-
-
-def test_loop_operating_point_keeps_stepping_and_its_error():
-    from piesel.ngshared import SpiceError
-    die = stepping_die([0.0] * 20)
-    with pytest.raises(SpiceError):
-        die.operating_point()
-    assert die.spice.commands[-3:] == ["option gminsteps=1", "option srcsteps=1", "op"]
 
 
 # The forced pair's vref in the transient
@@ -510,34 +388,123 @@ def test_batch_fails_on_a_nonzero_exit(tmp_path, monkeypatch):
         batch(dict(CORNER, folder=tmp_path), "sweep.sp", "sweep.log")
 
 
-# A choice die leaves out the survivor's sweep
+# Solving a state
+
+class LadderSpice:
+    """Stands in for ngspice: op fails for the attempts listed, by the deck sourced last."""
+
+    def __init__(self, failing):
+        self.failing = failing
+        self.commands = []
+        self.deck = None
+
+    def command(self, text):
+        from piesel.ngshared import SpiceError
+        self.commands.append(text)
+        if text.startswith("source "):
+            self.deck = text.split()[1]
+        if text == "op":
+            attempt = "own" if self.deck.endswith("die.sp") else "shared"
+            stepping = "option gminsteps=1" in self.commands[-3:]
+            if (attempt, stepping) in self.failing:
+                raise SpiceError("'op' failed: Error: The operating point could not be simulated successfully.")
+        return []
+
+    def iterations(self):
+        return 0
+
+    def node_voltages(self):
+        return {"xpiesel.fold_a": 0.95, "xpiesel.fold_b": 0.95, "xpiesel.tail": 1.5, "xpiesel.va": 0.55}
+
+
+def ladder_die(tmp_path, failing, solved=True):
+    die = Die.__new__(Die)
+    die.corner = dict(CORNER, folder=tmp_path, vdd=3.3)
+    die.spice = LadderSpice(failing)
+    die.nodesets = tmp_path / "die_nodesets.inc"
+    die.decks = {"own": tmp_path / "die.sp", "shared": tmp_path / "die_shared.sp"}
+    die.solutions = {"loop": {"xpiesel.fold_a": 0.95, "xpiesel.fold_b": 0.95, "xpiesel.tail": 1.5}} if solved else {}
+    die.log = []
+    die.temp = 27.0
+    return die
+
+
+@pytest.mark.parametrize("failing, used", [
+    (set(), "own"),
+    ({("own", False)}, "shared"),
+    ({("own", False), ("shared", False)}, "stepping"),
+])
+def test_solve_takes_the_first_attempt_that_converges(tmp_path, failing, used):
+    die = ladder_die(tmp_path, failing)
+    die.solve("pair 2 in the loop", levels_for(1.2, (2,)))
+    assert die.log == [("pair 2 in the loop", used, 0)]
+    assert die.spice.commands.count("op") == 1 + len(failing)
+
+
+def test_solve_without_a_solution_starts_from_the_shared_nodesets(tmp_path):
+    die = ladder_die(tmp_path, set(), solved=False)
+    die.solve("pair 0 in the loop", levels_for(1.2, (0,)))
+    assert die.log == [("pair 0 in the loop", "shared", 0)]
+
+
+def test_solve_fails_as_a_die_when_every_attempt_fails(tmp_path):
+    die = ladder_die(tmp_path, {("own", False), ("shared", False), ("shared", True)})
+    with pytest.raises(DieError, match="contest 0 against 1, phase 1 found no operating point: own: .*"
+                                       "shared: .*stepping: "):
+        die.solve("contest 0 against 1, phase 1", levels_for(1.2, (0, 1), (), True), pin=2.16, kind="contest")
+
+
+def test_solve_pins_vg_and_holds_eaout_in_a_contest(tmp_path):
+    die = ladder_die(tmp_path, set())
+    die.solve("contest", levels_for(1.2, (3, 5), (), True), pin=2.16, kind="contest")
+    assert "alter vpin dc = 2.16" in die.spice.commands and "alter rhold = 1e-3" in die.spice.commands
+    assert "v(xpiesel.vg)=2.16" in die.nodesets.read_text()
+
+
+def test_solve_sets_the_temperature_after_the_deck(tmp_path):
+    die = ladder_die(tmp_path, set())
+    die.temp = 92.5
+    die.solve("hot", levels_for(1.2, (1,)))
+    commands = die.spice.commands
+    assert commands.index("option temp = 92.5") > max(i for i, c in enumerate(commands) if c.startswith("source"))
+
+
+# The die's flow
 
 class StubDie:
-    """The DC die's calls, recorded, with pair 0 in the loop at 601 mV."""
+    """The DC die's calls, recorded: pair n sits at 0.2 n - 0.5 mV in the loop."""
 
-    swept = []
+    calls = []
 
     def __init__(self, corner):
-        pass
+        self.log = [("pair 0", "own", 15), ("contest", "stepping", 900)]
 
-    def closed_loop(self, pair):
-        return {"vref": 0.601, "offset_mv": 0.2 * pair, "vg": 2.16}
+    def closed_loop(self, pair, temp=None):
+        StubDie.calls.append(("loop", pair))
+        return {"vref": 0.601 + 1e-4 * pair, "offset_mv": 0.2 * pair - 0.5, "vg": 2.16}
 
-    def sweep(self, pair):
-        StubDie.swept.append(pair)
-        return [-40.0, 27.0, 105.0], [0.603, 0.601, 0.5985]
+    def over_temperature(self, pair, at_corner):
+        StubDie.calls.append(("temperature", pair))
+        return [-40.0, 27.0, 105.0], [0.603, at_corner, 0.5985]
 
 
-@pytest.mark.parametrize("survivor_sweep", [True, False])
-def test_dc_die_sweeps_the_survivor_only_when_asked(monkeypatch, survivor_sweep):
+@pytest.mark.parametrize("full", [True, False])
+def test_dc_die_runs_every_pair_and_the_sweep_only_when_full(monkeypatch, full):
     from piesel.die import dc_die
-    StubDie.swept = []
+    StubDie.calls = []
     monkeypatch.setattr("piesel.die.Die", StubDie)
-    monkeypatch.setattr("piesel.die.contests", lambda die, vg: (3, [{"margin": 2e-4}]))
-    figures, _, forced = dc_die(CORNER, survivor_sweep=survivor_sweep)
-    assert figures["survivor"] == 3 and figures["survivor_offset_mv"] == pytest.approx(0.6)
-    assert figures["margin_mv"] == pytest.approx(0.2) and forced["vref"] == 0.601
-    if survivor_sweep:
-        assert StubDie.swept == [3] and figures["vref_error_pct"] == pytest.approx(0.5)
+    records = [{"b": 1, "i1": 2e-9, "i2": 1e-9, "gm_b": 1e-5, "margin": 2e-4}]
+    monkeypatch.setattr("piesel.die.contests", lambda die, vg: (4, records))
+    figures, _, forced = dc_die(CORNER, full=full)
+    assert figures["survivor"] == 4 and figures["margin_mv"] == pytest.approx(0.2) and forced["vref"] == 0.601
+    assert figures["survivor_offset_mv"] == pytest.approx(0.3)
+    if full:
+        assert [call for call in StubDie.calls if call[0] == "loop"][:8] == [("loop", pair) for pair in range(8)]
+        assert ("temperature", 4) in StubDie.calls
+        assert figures["vref_error_pct"] == pytest.approx(0.5)
+        assert figures["selection_loss_mv"] == pytest.approx(0.2)
+        assert abs(figures["best_offset_mv"]) == pytest.approx(0.1)
+        assert figures["rest_offset_mv"] == pytest.approx(-0.3 - 0.05)
     else:
-        assert StubDie.swept == [] and "vref_error_pct" not in figures
+        assert StubDie.calls == [("loop", 0), ("loop", 4)]
+        assert "vref_error_pct" not in figures and "selection_loss_mv" not in figures

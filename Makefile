@@ -9,7 +9,7 @@ CORNER ?= typ
 SEED ?=
 COSIM := build/cosim/survivor_cosim.so
 
-.PHONY: all cosim sim mc test pytest signoff nodesets layout model yield datasheet clean
+.PHONY: all cosim sim mc test pytest signoff nodesets crossings layout model yield datasheet clean
 
 all: cosim
 
@@ -63,6 +63,13 @@ nodesets:
 	{ cat $(CONFIG); printf '\n[[bench]]\nname = "nodes"\ndeck = "benches/nodes.sp"\n'; } > build/nodes.toml
 	$(SIGNOFF) sim build/nodes.toml nodes --corner typ --out build/nodes
 	python3 -m piesel.nodesets build/nodes/spec/nodes/typ/nodes.raw
+
+# Each block's shortest bench at the crossings of the specification's ranges, and the mismatch set at
+# one of them, outside CI; the results go to doc/crossings.rst, failures too
+CORES ?= 8
+
+crossings: $(COSIM)
+	python3 -m piesel.crossings -j $(CORES)
 
 layout:
 	@echo "make layout: the drawn core is not built yet (listed in signoff/pending)" >&2; exit 1

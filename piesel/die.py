@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from .accuracy import signed_worst_error_pct
-from .ngshared import Ngspice, SpiceError
+from .ngshared import Ngspice, SpiceError, osdi_paths
 from .post import BenchError, check_core, powerup, read_transient
 from .selection import choice_match, margin, run_contests
 
@@ -32,7 +32,6 @@ PAIRS = 8
 CONTEST, CMP_ON = 16, 19
 TEMP_STEP = 13.0
 TEMP_RANGE = (-40.0, 105.0)
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 BEFORE_CONTEST = 6e-6  # the comparator's warm-up of 4 cycles at 1 MHz, and 2 us to spare
 DECIDED = 100e-9  # the comparator's decision after the strobe's rise, its second stage about 25 ns
 PAST_READY = 30e-6  # a choice transient's least run after ready, past the closing settle
@@ -322,8 +321,8 @@ class Die:
 def batch(corner, deck, log):
     """Run a deck of the die's folder in its own batch ngspice, with the kit's OSDI models."""
     folder = corner["folder"]
-    osdi = Path(corner["pdk_root"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    (folder / ".spiceinit").write_text("".join(f"osdi {osdi / name}\n" for name in OSDI) + NO_OPTRAN + "\n")
+    (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi_paths(corner["pdk_root"]))
+                                       + NO_OPTRAN + "\n")
     with open(folder / log, "w") as output:
         status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT).returncode

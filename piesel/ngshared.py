@@ -26,6 +26,16 @@ _DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_i
 _INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
 _RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
+# The kit's compiled Verilog-A models, as its .spiceinit loads them
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+def osdi_paths(pdk_root):
+    """The kit's OSDI files under pdk_root."""
+    folder = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    return [os.path.join(folder, model) for model in OSDI]
+
+
 FAILURES = ("Error", "error:", "Timestep too small", "timestep too small", "simulation(s) aborted",
             "doAnalyses", "Transient op started")
 
@@ -117,6 +127,5 @@ class Ngspice:
 
     def load_osdi(self, pdk_root):
         """Load the kit's compiled Verilog-A models, as its .spiceinit does."""
-        folder = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-        for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-            self.command(f"osdi {os.path.join(folder, model)}")
+        for path in osdi_paths(pdk_root):
+            self.command(f"osdi {path}")

@@ -189,8 +189,10 @@ class Die:
     deck's nodesets, and nodesets of another state (a pair on the folds, the loop open) send Newton's
     method into gmin stepping or into the core's high-current state. Each state tries in turn:
     nodesets from this die's last solution of the same kind, the benches' shared nodesets of the
-    typical corner, and then gmin and source stepping from the shared nodesets. The seed draws the
-    same die at every load.
+    typical corner, and then gmin and source stepping from the shared nodesets. An attempt that
+    fails goes behind the others for the rest of the die, since it tends to fail again there (at the
+    fast corner the die's own nodesets failed in every state of one die while the shared ones held).
+    The seed draws the same die at every load.
     """
 
     ATTEMPTS = ("own", "shared", "stepping")
@@ -209,6 +211,7 @@ class Die:
         self.solutions = {}
         self.log = []
         self.temp = corner["temp"]
+        self.order = list(self.ATTEMPTS)
 
     def load(self, attempt, levels, pin, kind):
         """Source the deck with nodesets for this attempt, then drive the lines, the pin and the temperature."""
@@ -241,7 +244,7 @@ class Die:
     def solve(self, what, levels, pin=None, kind="loop"):
         """Solve one state by the first attempt that converges; keeps the solution under kind."""
         errors = []
-        for attempt in self.ATTEMPTS:
+        for attempt in list(self.order):
             if attempt == "own" and not self.solutions:
                 continue
             self.load(attempt, levels, pin, kind)
@@ -251,6 +254,9 @@ class Die:
                 self.spice.command("op")
             except SpiceError as error:
                 errors.append(f"{attempt}: {error}")
+                if attempt != "stepping":
+                    self.order.remove(attempt)
+                    self.order.insert(self.order.index("stepping"), attempt)
                 continue
             iterations = self.spice.iterations() - before
             self.log.append((what, attempt, iterations))

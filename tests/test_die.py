@@ -426,6 +426,7 @@ def ladder_die(tmp_path, failing, solved=True):
     die.solutions = {"loop": {"xpiesel.fold_a": 0.95, "xpiesel.fold_b": 0.95, "xpiesel.tail": 1.5}} if solved else {}
     die.log = []
     die.temp = 27.0
+    die.order = list(Die.ATTEMPTS)
     return die
 
 
@@ -439,6 +440,15 @@ def test_solve_takes_the_first_attempt_that_converges(tmp_path, failing, used):
     die.solve("pair 2 in the loop", levels_for(1.2, (2,)))
     assert die.log == [("pair 2 in the loop", used, 0)]
     assert die.spice.commands.count("op") == 1 + len(failing)
+
+
+def test_solve_puts_a_failed_attempt_behind_for_the_next_state(tmp_path):
+    die = ladder_die(tmp_path, {("own", False)})
+    die.solve("pair 1 in the loop", levels_for(1.2, (1,)))
+    die.spice.failing = set()
+    die.solve("pair 2 in the loop", levels_for(1.2, (2,)))
+    assert [entry[1] for entry in die.log] == ["shared", "shared"]
+    assert die.order == ["shared", "own", "stepping"]
 
 
 def test_solve_without_a_solution_starts_from_the_shared_nodesets(tmp_path):

@@ -9,7 +9,7 @@ CORNER ?= typ
 SEED ?=
 COSIM := build/cosim/survivor_cosim.so
 
-.PHONY: all cosim sim mc test pytest signoff nodesets layout model yield datasheet clean
+.PHONY: all cosim sim mc test pytest signoff nodesets draw layout picture model yield datasheet clean
 
 all: cosim
 
@@ -64,8 +64,28 @@ nodesets:
 	$(SIGNOFF) sim build/nodes.toml nodes --corner typ --out build/nodes
 	python3 -m piesel.nodesets build/nodes/spec/nodes/typ/nodes.raw
 
-layout:
-	@echo "make layout: the drawn core is not built yet (listed in signoff/pending)" >&2; exit 1
+# Draw the core with the kit's cells and PCells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUT_CONFIG ?= $(CONFIG)
+
+draw:
+	$(KLAYOUT) -r layout/banba_core.py
+
+# Check the drawn core, then run the reference's tempco bench on its extracted netlist and on the schematic
+# The reference simulates the extracted core only once banba_core has its layout key in LAYOUT_CONFIG.
+layout: draw
+	$(SIGNOFF) run signoff/banba_core.toml
+	python3 layout/rules.py build/layout/banba_core.gds
+	@grep -q 'layout = "build/layout/banba_core.gds"' $(LAYOUT_CONFIG) || \
+	    echo "make layout: $(LAYOUT_CONFIG) gives banba_core no layout, so both runs below are schematic" >&2
+	$(SIGNOFF) sim $(LAYOUT_CONFIG) tempco --corner typ -j 1 --out build/layout/extracted
+	$(SIGNOFF) sim $(LAYOUT_CONFIG) tempco --corner typ -j 1 --schematic --out build/layout/schematic
+	@echo "extracted:"; python3 -m piesel.report tempco build/layout/extracted typ
+	@echo "schematic:"; python3 -m piesel.report tempco build/layout/schematic typ
+
+# Draw doc/layout_banba_core.png from the drawn core
+picture: draw
+	$(KLAYOUT) -r layout/picture.py
 
 model:
 	@echo "make model: the Verilog-A model is not built yet (listed in signoff/pending)" >&2; exit 1

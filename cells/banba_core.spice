@@ -31,11 +31,6 @@ X8X6 vq vq vss npn_block256
 X8X7 vq vq vss npn_block256
 X8X8 vq vq vss npn_block256
 
-* Estimated wire loads
-XCWA va  vss cparasitic c=150f ; array and R1 routing
-XCWB vb  vss cparasitic c=150f ; as va
-XCWQ vq  vss cparasitic c=600f ; 8x array routing
-XCWO vbg vss cparasitic c=80f  ; R3 and the route to the buffer
 .ends banba_core
 
 * 256 units: sixteen groups of sixteen

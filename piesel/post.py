@@ -112,7 +112,7 @@ def tempco(folder):
     temps = np.concatenate((cold_t[::-1], hot_t[1:]))
     vref = np.concatenate((cold_v[::-1], hot_v[1:]))
     ratio = np.concatenate((core_ratio(cold_bg, cold_a, cold_o), core_ratio(hot_bg, hot_a, hot_o)))
-    return {"core_ratio": check_core(ratio), "tc_ppm": box_tc_ppm(temps, vref),
+    return {"core_ratio": check_core(ratio), "tc_ppm": box_tc_ppm(temps, vref), "vbg_mv": 1e3 * hot_bg[0],
             "vref_min_mv": 1e3 * vref.min(), "vref_max_mv": 1e3 * vref.max()}
 
 

@@ -3,6 +3,7 @@
     python3 -m piesel.report sim OUT CORNER       the power-up: VREF, the chosen pair, the start-up time
     python3 -m piesel.report choice OUT CORNER    the first seeded die's power-up and choice
     python3 -m piesel.report mc OUT CORNER        the first seeded die's VREF errors
+    python3 -m piesel.report tempco OUT CORNER    vbg at 27 C and the box tempco of vref
 
 The figures are read from the run's own output, whatever the rows' statistic said, and a figure
 that is missing fails.
@@ -18,6 +19,7 @@ FIGURES = {
                                          "choice_match", "survivor_offset_mv")),
     "mc": ("mismatch", "command.log", ("forced_error_pct", "vref_error_pct", "survivor", "survivor_offset_mv",
                                        "selection_loss_mv", "rest_offset_mv")),
+    "tempco": ("tempco", "post.log", ("vbg_mv", "tc_ppm", "vref_min_mv", "vref_max_mv")),
 }
 LINE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
@@ -61,7 +63,7 @@ def figures_of(log):
 def report(kind, out, corner):
     """The lines to print: the folder, then each figure."""
     bench, log_name, names = FIGURES[kind]
-    folder = run_folder(out, bench, corner, sampled=kind != "sim")
+    folder = run_folder(out, bench, corner, sampled=kind in ("choice", "mc"))
     values = figures_of(folder / log_name)
     missing = [name for name in names if name not in values]
     if missing:

@@ -512,7 +512,7 @@ def test_main_prints_figures(tmp_path, wrdata, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["tempco"]) == 0
     figures = figures_printed(capsys.readouterr().out)
-    assert set(figures) == {"core_ratio", "tc_ppm", "vref_min_mv", "vref_max_mv"}
+    assert set(figures) == {"core_ratio", "tc_ppm", "vbg_mv", "vref_min_mv", "vref_max_mv"}
     assert figures["tc_ppm"] == pytest.approx(10.0 / (1.0 + 6e-5), rel=1e-5)
     assert figures["vref_min_mv"] == pytest.approx(599.598, abs=1e-3)
 
@@ -581,3 +581,12 @@ def test_read_transient_keeps_a_strictly_rising_record(wrdata):
     path = wrdata("powerup.txt", np.array([0.0, 1e-9, 2e-9]), np.array([1.0, 2.0, 3.0]))
     t, (v,) = read_transient(path, 1)
     assert list(t) == [0.0, 1e-9, 2e-9] and list(v) == [1.0, 2.0, 3.0]
+
+
+def test_tempco_vbg_is_the_hot_sweeps_first_point(tmp_path, wrdata):
+    vbg_hot = 0.6012 + 1e-5 * (HOT - 27.0)
+    vbg_cold = np.full_like(COLD, 0.5990)
+    for name, temps, vbg in (("hot", HOT, vbg_hot), ("cold", COLD, vbg_cold)):
+        output = np.full_like(temps, OUTPUT)
+        wrdata(f"tempco_{name}.txt", temps, linear(temps, 10e-6), vbg, 0.6 * output / vbg, output)
+    assert tempco(tmp_path)["vbg_mv"] == pytest.approx(601.2, abs=1e-9)

@@ -103,6 +103,33 @@ def test_choice_prints_both_survivors(tmp_path):
     assert lines[1:5] == ["  vref_mv = 600.9", "  transient_pair = 3", "  rule_pair = 3", "  startup_us = 305.5"]
 
 
+def test_tempco_prints_vbg_and_tc(tmp_path):
+    write(tmp_path / "spec/tempco/typ", "post.log",
+          "core_ratio = 0.998\ntc_ppm = 15.2\nvbg_mv = 600.43\nvref_min_mv = 599.3\nvref_max_mv = 600.6\n")
+    lines = report("tempco", tmp_path, "typ")
+    assert lines == ["tempco at typ, typ", "  vbg_mv = 600.43", "  tc_ppm = 15.2", "  vref_min_mv = 599.3",
+                     "  vref_max_mv = 600.6"]
+
+
+def test_tempco_without_vbg_fails(tmp_path):
+    write(tmp_path / "spec/tempco/typ", "post.log", "tc_ppm = 15.2\nvref_min_mv = 599.3\nvref_max_mv = 600.6\n")
+    with pytest.raises(ReportError, match="vbg_mv"):
+        report("tempco", tmp_path, "typ")
+
+
+def test_makefile_layout_checks_and_compares_extracted_with_schematic():
+    printed = subprocess.run(["make", "-n", "-B", "layout"], cwd=ROOT, capture_output=True, text=True,
+                             check=True).stdout
+    assert "klayout -zz -r layout/banba_core.py" in printed
+    assert "signoff run signoff/banba_core.toml" in printed
+    assert "python3 layout/rules.py build/layout/banba_core.gds" in printed
+    sims = [line for line in printed.splitlines() if "signoff sim" in line]
+    assert len(sims) == 2 and all("tempco --corner typ" in line for line in sims)
+    assert "--schematic" in sims[1] and "--schematic" not in sims[0]
+    assert "piesel.report tempco build/layout/extracted typ" in printed
+    assert "piesel.report tempco build/layout/schematic typ" in printed
+
+
 def test_main_exit_codes(tmp_path, capsys):
     assert main(["sim", str(tmp_path), "typ"]) == 1
     assert "report:" in capsys.readouterr().err

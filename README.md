@@ -107,6 +107,58 @@ Run times, from the sign-off run of 06dcd9f on this machine's 8 cores, with eigh
   user CPU time (`time .ci/run`), from 10:18 to 12:06; its last line was SIGNOFF OPEN. CI allows
   120 minutes; doc/failures/signoff-run-time.rst tells where the earlier 149.6 minutes went.
 
+## Layout
+
+The Banba core is drawn by layout/banba_core.py, a klayout.db script that places the kit's
+npn13G2 cell and its rppd, pmosHV and ntap1 PCells one at a time and draws every route itself.
+error_amp and candidate_bank are not drawn yet. You need KLayout with the kit's technology
+(`KLAYOUT_PATH`, which the Makefile sets from `$PDK_ROOT`).
+
+- `make draw` writes build/layout/banba_core.gds.
+- `make layout` draws it, signs it off alone (`signoff run signoff/banba_core.toml`), runs the
+  project's own rule script layout/rules.py, and runs the reference's tempco bench at typ on the
+  extracted core and on the schematic, printing vbg at 27 °C and the tempco of each.
+- `signoff extract signoff/banba_core.toml banba_core` is the quick LVS loop (about 2 minutes).
+- `make picture` redraws doc/layout_banba_core.png.
+
+![Banba core layout](doc/layout_banba_core.png)
+
+The 2,304 npn13G2 units and a ring of 196 shorted dummies form a 50 by 50 array at 6.7 by
+7.11 um. Each group of three by three has its 1x unit (va) at the centre and eight 8x units (vq)
+around it. The emitters go to vss by column on Metal2, and each unit's collector and base are
+strapped on Metal1 and brought to its row's Metal3 track. Each unit's substrate ring is contacted
+and tied to its emitter strip, so no N+ area is more than a few um from a tie. Below the array,
+R0, R1A, R1B and R3 are 167 rppd strips of one size (w = 2 um, l = 21.34 um), interleaved evenly
+with a dummy at each end and linked in series on Metal3. The mirror is two rows and the cascodes
+one row of D A B O O B A D fingers, every cascode in a well of its own tied to its source. The
+ports are labelled on Metal4 spines at the left edge.
+
+| Resistor | Schematic l | Strips | Drawn l | Drawn against schematic |
+|---|---|---|---|---|
+| R0 | 149 um | 7 | 149.38 um | +0.26% |
+| R1A, R1B | 1327 um | 62 | 1323.08 um | −0.30% |
+| R3 | 769 um | 36 | 768.24 um | −0.10% |
+
+No schematic length is an integer number of strips. LVS compares sizes within 1%, so they match,
+but the schematic should give R0, R1 and R3 the drawn lengths. The extracted netlist also keeps
+each strip as its own rppd, with its own contact resistance.
+
+| Check (`signoff run signoff/banba_core.toml`) | Result | Time |
+|---|---|---|
+| Size | 479.8 um by 489.2 um, banba_core.area_um2 = 2.3468e5 | |
+| DRC, the kit's decks | 0 errors | 29 s |
+| LVS | match | 112 s |
+| Extraction (capacitance) | done | 112 s |
+| core_vbg, extracted: typ, slow, fast | 600.21, 603.23, 596.66 mV (588 to 612) | 252 s |
+| core_vbg, schematic: typ, slow, fast | 600.43, 603.14, 597.20 mV | |
+| layout_npn_unit fault | caught by LVS | 227 s |
+| layout/rules.py | 0 violations of LU.b and the wide-metal rules | 1 s |
+
+The core_alone bench closes the core's loop with an ideal amplifier and takes the cascode bias
+from core_support's own diode pair on an ideal sink. Its figures are from the run of
+`signoff run signoff/banba_core.toml` on this branch, and the schematic ones from `signoff sim
+signoff/banba_core.toml core_alone --schematic` at each corner.
+
 ## Ports
 
 The analog top is `piesel` in cells/piesel.spice. The benches attach the logic `survivor_ctrl`
@@ -152,8 +204,9 @@ make cosim
 `make test` runs the Python tests and the whole sign-off. `make sim CORNER=typ` powers up the
 whole reference at transistor level and prints VREF, the chosen pair and the start-up time; add
 `SEED=n` for a seeded die. `make mc SEED=7` prints the VREF error of the first die drawn with
-signoff's `--seed 7`, with the first pair forced and after selection. `make layout`, `make model`, `make yield` and `make datasheet` are not
-built yet and stop with a message.
+signoff's `--seed 7`, with the first pair forced and after selection. `make layout` draws and
+checks the Banba core (see Layout). `make model`, `make yield` and `make datasheet` are not built
+yet and stop with a message.
 
 ## Sign-off
 

@@ -9,7 +9,7 @@ CORNER ?= typ
 SEED ?=
 COSIM := build/cosim/survivor_cosim.so
 
-.PHONY: all cosim sim mc test pytest signoff nodesets draw layout picture model yield datasheet clean
+.PHONY: all cosim sim mc test pytest signoff nodesets draw extract layout picture model yield datasheet clean
 
 all: cosim
 
@@ -71,9 +71,14 @@ LAYOUT_CONFIG ?= $(CONFIG)
 draw:
 	$(KLAYOUT) -r layout/banba_core.py
 
+# Extract the core and write the netlist that its configuration simulates
+extract: draw
+	$(SIGNOFF) extract signoff/banba_core.toml banba_core -D pex=
+	python3 layout/extracted.py build/extracted/banba_core.spice build/layout/banba_core_pex.spice
+
 # Check the drawn core, then run the reference's tempco bench on its extracted netlist and on the schematic
 # The reference simulates the extracted core only once banba_core has its layout key in LAYOUT_CONFIG.
-layout: draw
+layout: extract
 	$(SIGNOFF) run signoff/banba_core.toml
 	python3 layout/rules.py build/layout/banba_core.gds
 	@grep -q 'layout = "build/layout/banba_core.gds"' $(LAYOUT_CONFIG) || \

@@ -115,10 +115,12 @@ error_amp and candidate_bank are not drawn yet. You need KLayout with the kit's 
 (`KLAYOUT_PATH`, which the Makefile sets from `$PDK_ROOT`).
 
 - `make draw` writes build/layout/banba_core.gds.
-- `make layout` draws it, signs it off alone (`signoff run signoff/banba_core.toml`), runs the
+- `make extract` draws it, extracts it (`signoff extract`, about 2 minutes, the quick LVS loop)
+  and writes build/layout/banba_core_pex.spice, the netlist that the core's configuration
+  simulates.
+- `make layout` extracts it, signs it off alone (`signoff run signoff/banba_core.toml`), runs the
   project's own rule script layout/rules.py, and runs the reference's tempco bench at typ on the
   extracted core and on the schematic, printing vbg at 27 °C and the tempco of each.
-- `signoff extract signoff/banba_core.toml banba_core` is the quick LVS loop (about 2 minutes).
 - `make picture` redraws doc/layout_banba_core.png.
 
 ![Banba core layout](doc/layout_banba_core.png)
@@ -127,11 +129,10 @@ The 2,304 npn13G2 units and a ring of 196 shorted dummies form a 50 by 50 array 
 7.11 um. Each group of three by three has its 1x unit (va) at the centre and eight 8x units (vq)
 around it. The emitters go to vss by column on Metal2, and each unit's collector and base are
 strapped on Metal1 and brought to its row's Metal3 track. Each unit's substrate ring is contacted
-and tied to its emitter strip, so no N+ area is more than a few um from a tie. Below the array,
-R0, R1A, R1B and R3 are 167 rppd strips of one size (w = 2 um, l = 21.34 um), interleaved evenly
-with a dummy at each end and linked in series on Metal3. The mirror is two rows and the cascodes
-one row of D A B O O B A D fingers, every cascode in a well of its own tied to its source. The
-ports are labelled on Metal4 spines at the left edge.
+and tied to its emitter strip. Below the array, R0, R1A, R1B and R3 are 167 rppd strips of one
+size (w = 2 um, l = 21.34 um), interleaved evenly with a dummy at each end and linked in series on
+Metal3. The mirror is two rows and the cascodes one row of D A B O O B A D fingers, every cascode
+in a well of its own tied to its source. The ports are labelled on Metal4 spines at the left edge.
 
 | Resistor | Schematic l | Strips | Drawn l | Drawn against schematic |
 |---|---|---|---|---|
@@ -140,24 +141,38 @@ ports are labelled on Metal4 spines at the left edge.
 | R3 | 769 um | 36 | 768.24 um | −0.10% |
 
 No schematic length is an integer number of strips. LVS compares sizes within 1%, so they match,
-but the schematic should give R0, R1 and R3 the drawn lengths. The extracted netlist also keeps
-each strip as its own rppd, with its own contact resistance.
+but R1/R0 is 0.55% low in the layout, which tilts the curve (see below). The schematic should take
+the drawn lengths, or the strip counts should follow new values.
+
+The simulated netlist is Magic's less the shorted dummies, with every unit at selft=0 as in the
+schematic (doc/failures/extracted-npn-dummies.rst). Every strip stays an rppd of its own, with its
+own contacts.
 
 | Check (`signoff run signoff/banba_core.toml`) | Result | Time |
 |---|---|---|
 | Size | 479.8 um by 489.2 um, banba_core.area_um2 = 2.3468e5 | |
-| DRC, the kit's decks | 0 errors | 29 s |
+| DRC, the kit's decks | 0 errors | 30 s |
 | LVS | match | 112 s |
-| Extraction (capacitance) | done | 112 s |
-| core_vbg, extracted: typ, slow, fast | 600.21, 603.23, 596.66 mV (588 to 612) | 252 s |
+| Extraction (capacitance) | done | 111 s |
+| core_vbg, extracted: typ, slow, fast | 600.21, 603.23, 596.63 mV (588 to 612) | 132 s |
 | core_vbg, schematic: typ, slow, fast | 600.43, 603.14, 597.20 mV | |
-| layout_npn_unit fault | caught by LVS | 227 s |
+| layout_npn_unit fault | caught by LVS | 120 s |
+| The whole run | SIGNOFF PASS | 4 min 12 s |
 | layout/rules.py | 0 violations of LU.b and the wide-metal rules | 1 s |
 
 The core_alone bench closes the core's loop with an ideal amplifier and takes the cascode bias
-from core_support's own diode pair on an ideal sink. Its figures are from the run of
+from core_support's own diode pair on an ideal sink. Its extracted figures are from the run of
 `signoff run signoff/banba_core.toml` on this branch, and the schematic ones from `signoff sim
 signoff/banba_core.toml core_alone --schematic` at each corner.
+
+| Whole reference, typ, tempco bench | vbg at 27 °C | VREF −40 to 105 °C | Tempco |
+|---|---|---|---|
+| Extracted core | 600.26 mV | 598.92 to 600.82 mV | 21.9 ppm/°C |
+| Schematic | 600.48 mV | 599.45 to 600.78 mV | 15.2 ppm/°C |
+
+These two rows come from a copy of signoff/piesel.toml that gives banba_core its layout and
+extracted netlist, with the tempco deck's probes of the mirror's currents replaced by vbg, because
+the extracted netlist renumbers the core's devices. Every other block is its schematic.
 
 ## Ports
 

@@ -112,7 +112,8 @@ Run times, from the sign-off run of 06dcd9f on this machine's 8 cores, with eigh
 The Banba core is drawn by layout/banba_core.py, a klayout.db script that places the kit's
 npn13G2 cell and its rppd, pmosHV and ntap1 PCells one at a time and draws every route itself.
 error_amp and candidate_bank are not drawn yet. You need KLayout with the kit's technology
-(`KLAYOUT_PATH`, which the Makefile sets from `$PDK_ROOT`).
+(`KLAYOUT_PATH`, which the Makefile sets from `$PDK_ROOT`), and KLayout's Python module (klayout)
+for the rule script and its tests.
 
 - `make draw` writes build/layout/banba_core.gds.
 - `make extract` draws it, extracts it (`signoff extract`, about 2 minutes, the quick LVS loop)

@@ -268,13 +268,14 @@ class Die:
         raise DieError(f"{what} found no operating point: " + "; ".join(errors))
 
     def core_ratio(self):
-        """The loop branch's current over its expected value, 600 mV / R3."""
-        branch = self.spice.value("@n.xpiesel.xcore.xma.nsg13_hv_pmos[ids]")
-        output = self.spice.value("@n.xpiesel.xcore.xmo.nsg13_hv_pmos[ids]")
-        return branch * self.spice.value("v(xpiesel.vbg)") / (TARGET * output)
+        """The core's current over its design value, read as vbg over 600 mV.
+
+        vbg is the output branch's current into R3, and the drawn core's devices carry no names to probe.
+        """
+        return self.spice.value("v(xpiesel.vbg)") / TARGET
 
     def check_core(self, where):
-        """Fail a state whose core rests below 90% or above 110% of its expected current."""
+        """Fail a state whose core rests below 90% or above 110% of its design current."""
         try:
             check_core(self.core_ratio())
         except BenchError as error:

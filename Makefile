@@ -9,7 +9,7 @@ CORNER ?= typ
 SEED ?=
 COSIM := build/cosim/survivor_cosim.so
 
-.PHONY: all cosim sim mc test pytest signoff nodesets layout model yield datasheet clean
+.PHONY: all cosim sim mc test pytest signoff nodesets variance layout model yield datasheet clean
 
 all: cosim
 
@@ -50,12 +50,24 @@ signoff: $(COSIM)
 	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
-# Write the benches' nodesets from a load sweep of the whole reference at typ
+# Write the benches' nodesets from a load sweep of the whole reference at each corner. Each sweep
+# starts from the present nodesets, so a corner that no longer converges needs its set first.
+NODES := build/nodes/spec/nodes
 nodesets:
 	mkdir -p build
 	{ cat $(CONFIG); printf '\n[[bench]]\nname = "nodes"\ndeck = "benches/nodes.sp"\n'; } > build/nodes.toml
-	$(SIGNOFF) sim build/nodes.toml nodes --corner typ --out build/nodes
-	python3 -m piesel.nodesets build/nodes/spec/nodes/typ/nodes.raw
+	$(SIGNOFF) sim build/nodes.toml nodes --corner typ,slow,fast -j 2 --out build/nodes
+	python3 -m piesel.nodesets typ=$(NODES)/typ/nodes.raw slow=$(NODES)/slow/nodes.raw fast=$(NODES)/fast/nodes.raw
+
+# Split the VREF error and va - vb of seeded dies by device group, at the corner's temperature
+SAMPLES ?= 8
+CELLS := "banba_core", "core_support", "error_amp", "candidate_bank", "output_buffer", "survivor_comparator", "level_shifters"
+variance:
+	mkdir -p build
+	printf 'include = "%s"\n\n[[bench]]\nname = "variance"\ncommand = "python3 -m piesel.variance"\ncell = [%s]\n' \
+	    '$(CONFIG)' '$(CELLS)' > build/variance.toml
+	$(SIGNOFF) sim build/variance.toml variance --corner $(CORNER) --samples $(SAMPLES) -j 2 --out build/variance
+	python3 -m piesel.variance table build/variance/spec/variance
 
 layout:
 	@echo "make layout: the drawn core is not built yet (listed in signoff/pending)" >&2; exit 1

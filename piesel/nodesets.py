@@ -2,12 +2,17 @@
 
 The operating point of the reference has several solutions (zero current, the diodes off, the
 error amplifier starved), and Newton's method from zero finds the right one only slowly or not at
-all. The DC and AC benches therefore start from a printed solution of the typical corner. Nodes
-in the upper half of the supply are written relative to {vdd}, so the same file serves every
-corner, and each value moves linearly with {iload} between the solutions at no load and 2 mA.
+all. The DC and AC benches therefore start from a printed solution. Nodes in the upper half of
+the supply are written relative to {vdd}, so that a supply sweep keeps them, and each value moves
+linearly with {iload} between the solutions at no load and 2 mA.
 
     python3 -m piesel.nodesets NO_LOAD_FILE FULL_LOAD_FILE
     python3 -m piesel.nodesets SWEEP.raw
+    python3 -m piesel.nodesets typ=SWEEP.raw slow=SWEEP.raw fast=SWEEP.raw
+
+The last form writes one set of nodesets for each corner, chosen by the corner's vdd_logic. At
+-40 C the typical corner's solution is too far from the slow corner's for Newton's method, and
+whether the gmin steps that follow recover is a matter of chance.
 
 reads the output of ngspice's `print all` of a deck that wires the blocks as cells/piesel.spice
 does, at no load and at 2 mA, or an ASCII raw file of a load sweep of the whole reference whose first and last points are those
@@ -93,17 +98,17 @@ def parse_raw(text):
     return points
 
 
-def nodeset_lines(nodes, loaded, prefix):
-    """Return .nodeset continuation lines for the kept nodes."""
+def nodeset_lines(nodes, loaded, prefix, vdd=VDD):
+    """Return .nodeset continuation lines for the kept nodes, the upper ones relative to vdd."""
     entries = []
     for name in sorted(nodes):
         if name in SKIP or not KEEP.match(name) or name.startswith(("i(", "@")):
             continue
         volts = nodes[name]
         slope = (loaded[name] - volts) / FULL_LOAD
-        base = f"vdd-{VDD - volts:.4f}" if volts > VDD / 2 else f"{volts:.4f}"
+        base = f"vdd-{vdd - volts:.4f}" if volts > vdd / 2 else f"{volts:.4f}"
         value = f"{{{base}{slope:+.2f}*iload}}" if abs(slope * FULL_LOAD) >= 1e-3 else \
-            (f"{{{base}}}" if volts > VDD / 2 else base)
+            (f"{{{base}}}" if volts > vdd / 2 else base)
         entries.append(f"v({'' if name in PORTS else prefix}{name})={value}")
     lines = []
     for start in range(0, len(entries), 4):
@@ -121,8 +126,56 @@ def write(nodes, loaded, path, prefix):
     print(f"wrote {path}")
 
 
+# Each corner's set is chosen by the corner's logic supply (1.2, 1.08 and 1.32 V)
+CORNERS = {"slow": "vdd_logic < 1.14", "fast": "vdd_logic > 1.26", "typ": None}
+HEADER = "* Nodesets of the reference, written by python3 -m piesel.nodesets; do not edit."
+
+
+def write_corners(sweeps, path, prefix):
+    """Write one nodeset set a corner; sweeps maps a corner to (no load, full load, supply)."""
+    if "typ" not in sweeps or set(sweeps) - set(CORNERS):
+        raise ValueError(f"corners {sorted(sweeps)}: typ and any of slow and fast expected")
+    text = [HEADER]
+    others = [corner for corner in CORNERS if corner in sweeps and CORNERS[corner]]
+    for number, corner in enumerate(others + ["typ"]):
+        nodes, loaded, vdd = sweeps[corner]
+        lines = nodeset_lines(nodes, loaded, prefix, vdd)
+        if not lines:
+            raise ValueError(f"no node of the reference to write at {corner}")
+        if CORNERS[corner]:
+            text.append(f".{'if' if number == 0 else 'elseif'} ({CORNERS[corner]})")
+        elif others:
+            text.append(".else")
+        text += [".nodeset " + lines[0][2:]] + lines[1:]
+    if others:
+        text.append(".endif")
+    Path(path).write_text("\n".join(text) + "\n")
+    print(f"wrote {path}")
+
+
+def read_sweep(path):
+    """No-load and full-load points of a load sweep, and the supply of its corner."""
+    points = parse_raw(Path(path).read_text())
+    if len(points) < 2:
+        raise ValueError(f"{path}: the sweep has one point, two loads expected")
+    return points[0], points[-1], points[0].get("vdd_src", VDD)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    benches = Path(__file__).resolve().parent.parent / "benches"
+    if argv and all("=" in argument for argument in argv):
+        sweeps = {}
+        for argument in argv:
+            corner, path = argument.split("=", 1)
+            sweeps[corner] = read_sweep(path)
+        for corner, (nodes, loaded, _) in sweeps.items():
+            missing = sorted(set(nodes) - set(loaded))
+            if missing:
+                raise ValueError(f"{corner}: the full-load point lacks {len(missing)} nodes, {missing[0]} first")
+        write_corners(sweeps, benches / "nodesets_top.inc", "xpiesel.")
+        write_corners(sweeps, benches / "nodesets_blocks.inc", "")
+        return 0
     if len(argv) == 1 and argv[0].endswith(".raw"):
         points = parse_raw(Path(argv[0]).read_text())
         if len(points) < 2:
@@ -137,7 +190,6 @@ def main(argv=None):
     missing = sorted(set(nodes) - set(loaded))
     if missing:
         raise ValueError(f"the full-load file lacks {len(missing)} nodes, {missing[0]} first")
-    benches = Path(__file__).resolve().parent.parent / "benches"
     write(nodes, loaded, benches / "nodesets_top.inc", "xpiesel.")
     write(nodes, loaded, benches / "nodesets_blocks.inc", "")
     return 0

@@ -238,3 +238,63 @@ def test_main_reads_a_raw_sweep(tmp_path, monkeypatch):
     assert nodes["vref"] == 0.6004 and loaded["vref"] == 0.6002
     assert prefix == "xpiesel."
     assert written["nodesets_blocks.inc"][2] == ""
+
+
+# One set a corner
+
+def corner_sweeps():
+    nodes, loaded = parse(NO_LOAD.read_text()), parse(FULL_LOAD.read_text())
+    colder = {name: volts + 0.1 for name, volts in nodes.items()}
+    return {"typ": (nodes, loaded, 3.3), "slow": (colder, colder, 2.7), "fast": (nodes, nodes, 3.6)}
+
+
+def test_corner_sets_are_chosen_by_the_logic_supply(tmp_path, capsys):
+    path = tmp_path / "nodesets.inc"
+    nodesets.write_corners(corner_sweeps(), path, "")
+    lines = path.read_text().splitlines()
+    assert lines[0] == HEADER
+    guards = [line for line in lines if not line.startswith(("+", ".nodeset", "*"))]
+    assert guards == [".if (vdd_logic < 1.14)", ".elseif (vdd_logic > 1.26)", ".else", ".endif"]
+    assert lines[lines.index(".else") + 1:-1] == expected_file("").splitlines()[1:]
+    assert f"wrote {path}" in capsys.readouterr().out
+
+
+def test_corner_set_takes_its_own_supply(tmp_path):
+    # 1.5 V is in the upper half of 2.7 V but not of 3.3 V
+    path = tmp_path / "nodesets.inc"
+    nodes = {"a": 1.5}
+    nodesets.write_corners({"typ": (nodes, nodes, 3.3), "slow": (nodes, nodes, 2.7)}, path, "")
+    slow, typ = path.read_text().split(".else")
+    assert "v(a)={vdd-1.2000}" in slow
+    assert "v(a)=1.5000" in typ
+
+
+def test_typical_corner_alone_has_no_guard(tmp_path):
+    path = tmp_path / "nodesets.inc"
+    sweeps = corner_sweeps()
+    nodesets.write_corners({"typ": sweeps["typ"]}, path, "")
+    assert path.read_text() == expected_file("")
+
+
+@pytest.mark.parametrize("corners", [["slow", "fast"], ["typ", "hot"]])
+def test_corner_sets_need_typ_and_known_corners(tmp_path, corners):
+    sweeps = corner_sweeps()
+    sweeps["hot"] = sweeps["fast"]
+    with pytest.raises(ValueError, match="corners"):
+        nodesets.write_corners({corner: sweeps[corner] for corner in corners}, tmp_path / "n.inc", "")
+    assert not (tmp_path / "n.inc").exists()
+
+
+def test_main_writes_corner_sets_from_sweeps(tmp_path, monkeypatch):
+    benches = in_checkout(monkeypatch, tmp_path)
+    raw = tmp_path / "sweep.raw"
+    raw.write_text(RAW)
+    assert main([f"typ={raw}", f"slow={raw}"]) == 0
+    text = (benches / "nodesets_top.inc").read_text()
+    assert text.count("\n.nodeset ") == 2 and ".if (vdd_logic < 1.14)" in text
+
+
+def test_main_corner_sweep_missing_raises(tmp_path, monkeypatch):
+    in_checkout(monkeypatch, tmp_path)
+    with pytest.raises(FileNotFoundError):
+        main([f"typ={tmp_path / 'missing.raw'}"])

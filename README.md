@@ -152,8 +152,10 @@ make cosim
 `make test` runs the Python tests and the whole sign-off. `make sim CORNER=typ` powers up the
 whole reference at transistor level and prints VREF, the chosen pair and the start-up time; add
 `SEED=n` for a seeded die. `make mc SEED=7` prints the VREF error of the first die drawn with
-signoff's `--seed 7`, with the first pair forced and after selection. `make layout`, `make model`, `make yield` and `make datasheet` are not
-built yet and stop with a message.
+signoff's `--seed 7`, with the first pair forced and after selection. `make variance` splits the
+VREF error and the input offset of seeded dies by device group (doc/variance.rst), and
+`make nodesets` writes the benches' nodesets from a load sweep at each corner. `make layout`,
+`make model`, `make yield` and `make datasheet` are not built yet and stop with a message.
 
 ## Sign-off
 

@@ -18,6 +18,9 @@ a success, so no device size fixes it.
 
 Fix
 ---
-Not made in the blocks. The same deck with nodesets taken from the slow corner's own solution
-(reached by a dc temp sweep from 27 C, where it converges) solves at once and gives a phase
-margin of 82.4 degrees. The nodesets need a set for each corner.
+The same deck with nodesets taken from the slow corner's own solution (reached by a dc temp
+sweep from 27 C, where it converges) solves at once and gives a phase margin of 82.4 degrees.
+`make nodesets` now sweeps the load at all three corners and writes one set of nodesets for
+each, chosen by the corner's vdd_logic, and core_loop, load and tempco converge at the slow
+corner without stepping. A crossing run at -40 C outside the slow corner still starts from the
+typical set.

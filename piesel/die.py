@@ -192,7 +192,8 @@ class Die:
     typical corner, and then gmin and source stepping from the shared nodesets. An attempt that
     fails goes behind the others for the rest of the die, since it tends to fail again there (at the
     fast corner the die's own nodesets failed in every state of one die while the shared ones held).
-    The seed draws the same die at every load.
+    A state that differs from the loaded one in its temperature alone is first tried on the deck as
+    it is loaded. The seed draws the same die at every load.
     """
 
     ATTEMPTS = ("own", "shared", "stepping")
@@ -212,6 +213,7 @@ class Die:
         self.log = []
         self.temp = corner["temp"]
         self.order = list(self.ATTEMPTS)
+        self.loaded = None
 
     def load(self, attempt, levels, pin, kind):
         """Source the deck with nodesets for this attempt, then drive the lines, the pin and the temperature."""
@@ -240,21 +242,32 @@ class Die:
         count = 1 if attempt == "stepping" else 0
         self.spice.command(f"option gminsteps={count}")
         self.spice.command(f"option srcsteps={count}")
+        self.loaded = (tuple(levels), pin)
 
     def solve(self, what, levels, pin=None, kind="loop"):
         """Solve one state by the first attempt that converges; keeps the solution under kind."""
         errors = []
-        for attempt in list(self.order):
+        attempts = list(self.order)
+        if self.loaded == (tuple(levels), pin):
+            attempts.insert(0, "loaded")
+        for attempt in attempts:
             if attempt == "own" and not self.solutions:
                 continue
-            self.load(attempt, levels, pin, kind)
+            if attempt == "loaded":
+                # A new temperature alone keeps the deck and its nodesets: sourcing it again costs twice
+                # the operating point
+                self.spice.command(f"option temp = {self.temp:.6g}")
+                self.spice.command("option gminsteps=0")
+                self.spice.command("option srcsteps=0")
+            else:
+                self.load(attempt, levels, pin, kind)
             before = self.spice.iterations()
             started = time.process_time()
             try:
                 self.spice.command("op")
             except SpiceError as error:
                 errors.append(f"{attempt}: {error}")
-                if attempt != "stepping":
+                if attempt in ("own", "shared"):
                     self.order.remove(attempt)
                     self.order.insert(self.order.index("stepping"), attempt)
                 continue
@@ -405,7 +418,8 @@ def dc_die(corner, full=True):
         print(f"rest of the amplifier from pair {pair} at B: {rest:.4f} mV")
 
     # Step the survivor over temperature, starting from its own closed loop
-    die.closed_loop(survivor)
+    if survivor != PAIRS - 1:
+        die.closed_loop(survivor)
     temps, volts = die.over_temperature(survivor, loops[survivor]["vref"])
     for temp, volt in zip(temps, volts):
         print(f"survivor {survivor} at {temp:.1f} C: vref {1e3 * volt:.4f} mV")

@@ -427,6 +427,7 @@ def ladder_die(tmp_path, failing, solved=True):
     die.log = []
     die.temp = 27.0
     die.order = list(Die.ATTEMPTS)
+    die.loaded = None
     return die
 
 
@@ -469,6 +470,26 @@ def test_solve_pins_vg_and_holds_eaout_in_a_contest(tmp_path):
     die.solve("contest", levels_for(1.2, (3, 5), (), True), pin=2.16, kind="contest")
     assert "alter vpin dc = 2.16" in die.spice.commands and "alter rhold = 1e-3" in die.spice.commands
     assert "v(xpiesel.vg)=2.16" in die.nodesets.read_text()
+
+
+def test_solve_keeps_the_deck_when_only_the_temperature_changes(tmp_path):
+    die = ladder_die(tmp_path, set())
+    die.solve("pair 1 at 27 C", levels_for(1.2, (1,)))
+    die.temp = 40.0
+    die.solve("pair 1 at 40 C", levels_for(1.2, (1,)))
+    assert [entry[1] for entry in die.log] == ["own", "loaded"]
+    assert sum(command.startswith("source") for command in die.spice.commands) == 1
+    assert die.spice.commands[-4:] == ["option temp = 40", "option gminsteps=0", "option srcsteps=0", "op"]
+
+
+def test_solve_sources_the_deck_again_when_the_loaded_one_fails(tmp_path):
+    die = ladder_die(tmp_path, set())
+    die.solve("pair 1 at 27 C", levels_for(1.2, (1,)))
+    die.spice.failing = {("own", False)}
+    die.temp = 40.0
+    die.solve("pair 1 at 40 C", levels_for(1.2, (1,)))
+    assert [entry[1] for entry in die.log] == ["own", "shared"]
+    assert die.order == ["shared", "own", "stepping"]
 
 
 def test_solve_sets_the_temperature_after_the_deck(tmp_path):

@@ -1,7 +1,7 @@
 power-up and selection of the whole reference
 .include cells/piesel.spice
 
-.param ramp_us = 10 rst_us = 20 tstop_us = 400
+.param ramp_us = 10 rst_us = 20 tstop_us = 340
 .csparam tstop = {tstop_us}
 .csparam ramp = {ramp_us}
 

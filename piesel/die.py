@@ -42,7 +42,7 @@ UNIT_DEPTH = 5  # dots in xpiesel.xcore.x1x.xg1.xq1.t, a node inside a unit npn1
 # size of 0 turns it off.
 NO_OPTRAN = "optran 1 1 1 0 1u 0"
 # Transient lengths of a choice die: the normal power-up, and the slow ramp with its early reset
-TRANSIENTS = {"normal": (10, 20, 340), "slow_ramp": (1000, 5, 1200)}
+TRANSIENTS = {"normal": (10, 20, 340), "slow_ramp": (1000, 5, 1150)}
 
 
 class DieError(Exception):

@@ -3,10 +3,10 @@
 `timescale 1ns / 1ps
 
 // SETTLE_CYCLES counts from the synchronised core_ok to the first contest. core_ok needs the supply
-// check, which passes at vdd / 4 = vbg, about 2.4 V; 120 cycles at 1 MHz add 0.4 V on a 1 ms ramp,
-// so the first contest sees the specification's 2.7 V minimum with about 0.1 V to spare.
+// check, which passes near 2.6 V; 60 cycles at 1 MHz add 0.2 V on a 1 ms ramp, so the first contest
+// sees the specification's 2.7 V minimum with about 0.1 V to spare.
 module survivor_ctrl #(
-    parameter int SETTLE_CYCLES       = 120,
+    parameter int SETTLE_CYCLES       = 60,
     parameter int RESET_CYCLES        = 2,
     parameter int INTEGRATE_CYCLES    = 8,
     parameter int CMP_WARMUP_CYCLES   = 4,

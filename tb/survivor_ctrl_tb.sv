@@ -4,7 +4,7 @@
 
 module survivor_ctrl_tb;
 
-    localparam int SETTLE_CYCLES       = 120;  // the product's count
+    localparam int SETTLE_CYCLES       = 60;   // the product's count
     localparam int RESET_CYCLES        = 2;
     localparam int INTEGRATE_CYCLES    = 8;
     localparam int CMP_WARMUP_CYCLES   = 4;

@@ -35,23 +35,14 @@ Voffset vb_amp vb dc {offset_mv * 1e-3}
 
 * KLU solves this size of matrix faster than the default solver, and only .noise needs the latter.
 .option method=gear reltol=1e-4 klu
-.save v(vdd) v(vbg) v(core_ok)
+.save v(vdd) v(vbg) v(core_ok) v(vref)
 
 .control
 set num_threads=1
 let tstop = (ramp + 100) * 1u
 let tstep = 100n
-
-* Limit the step on a slow ramp
-* Between about 1.8 and 2.6 V the core cycles between its over-current clamp and the starved
-* amplifier, and 1 us steps across those edges end in a timestep failure.
-let tmax = 1u
-if ramp > 100
-  let tmax = 100n
-end
-
-tran $&tstep $&tstop 0 $&tmax
-wrdata core_start.txt v(vdd) v(vbg) v(core_ok)
+tran $&tstep $&tstop 0 1u
+wrdata core_start.txt v(vdd) v(vbg) v(core_ok) v(vref)
 echo "ramp_end_us = $&ramp"
 .endc
 .end

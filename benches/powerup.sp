@@ -81,13 +81,7 @@ R19 drive19 ctl19 1k
 set num_threads=1
 let tstep = 100n
 let tstop_s = tstop * 1u
-
-* Limit the step on a slow ramp, as in core_start
-let tmax = 1u
-if ramp > 100
-  let tmax = 100n
-end
-tran $&tstep $&tstop_s 0 $&tmax
+tran $&tstep $&tstop_s 0 1u
 rusage time
 wrdata powerup.txt v(vref) v(vdd) v(xpiesel.vbg) v(ready) v(ctl16) v(core_ok_lv) v(cmp) i(vsupply) i(vlogic) v(survivor0) v(survivor1) v(survivor2) v(ctl18)
 .endc

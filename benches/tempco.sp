@@ -6,8 +6,12 @@ vref over temperature
 set num_threads=1
 
 * Sweep from room temperature outward, so every step starts next to a solution
-dc temp 27 105 13
+* The hot end takes 5 C steps from 80 C, where the 8x array's collector-substrate current starts
+* to bend the curve.
+dc temp 27 80 13.25
 wrdata tempco_hot.txt v(vref) v(xpiesel.vbg) @n.xpiesel.xcore.xma.nsg13_hv_pmos[ids] @n.xpiesel.xcore.xmo.nsg13_hv_pmos[ids]
+dc temp 85 105 5
+wrdata tempco_top.txt v(vref) v(xpiesel.vbg) @n.xpiesel.xcore.xma.nsg13_hv_pmos[ids] @n.xpiesel.xcore.xmo.nsg13_hv_pmos[ids]
 dc temp 27 -40 -13.4
 wrdata tempco_cold.txt v(vref) v(xpiesel.vbg) @n.xpiesel.xcore.xma.nsg13_hv_pmos[ids] @n.xpiesel.xcore.xmo.nsg13_hv_pmos[ids]
 .endc

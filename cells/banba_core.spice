@@ -15,10 +15,10 @@ XR1A va vss vss rppd w=2u l=1327u b=0 ; VBE / R1 is 53% of the branch current at
 XR1B vb vss vss rppd w=2u l=1327u b=0 ; as XR1A
 
 * PTAT resistor R0, 19.3 kOhm
-XR0  vb vq  vss rppd w=2u l=149u b=0  ; VT ln 8 / R0, R1/R0 = 8.9 for a flat curve
+XR0  vb vq  vss rppd w=2u l=147.8u b=0 ; VT ln 8 / R0, R1/R0 = 9.0 centres the curve with the 8x leakage
 
 * Output resistor R3, 99.2 kOhm
-XR3  vbg vss vss rppd w=2u l=769u b=0 ; 600 mV at 6.02 uA
+XR3  vbg vss vss rppd w=2u l=766u b=0 ; 600 mV at 6.04 uA
 
 * Diodes, 256 and 2048 unit npn13G2
 X1X  va va vss npn_block256

@@ -63,8 +63,8 @@ def first_rise(t, signal, level):
 
 
 def core_start(folder):
-    """Settling of vbg after the supply ramp, and vbg at the release of the start-up, for one run."""
-    t, (vdd, vbg, core_ok) = read_transient(folder / "core_start.txt", 3)
+    """Settling of vbg after the supply ramp, vbg at the release of the start-up and the peak of vref."""
+    t, (vdd, vbg, core_ok, vref) = read_transient(folder / "core_start.txt", 4)
 
     # Take the ramp's end as the supply's arrival within 0.1% of its final value
     supply = vdd[-1]
@@ -84,7 +84,7 @@ def core_start(folder):
     final = vbg[t >= t[-1] - 20e-6].mean()
     release = 100.0 * np.interp(rise, t, vbg) / final
     print(f"settles {settle:.2f} us after the ramp, core_ok for good at {rise * 1e6:.2f} us")
-    return {"settle_us": settle, "release_pct": release}
+    return {"settle_us": settle, "release_pct": release, "vref_peak_mv": 1e3 * float(vref.max())}
 
 
 def core_ratio(vbg, branch, output_branch):
@@ -106,14 +106,93 @@ def check_core(ratio):
 
 
 def tempco(folder):
-    """Box-method temperature coefficient of vref, from a sweep each way from 27 C."""
+    """Box-method temperature coefficient of vref, from sweeps outward from 27 C.
+
+    tempco_hot runs from 27 C up, tempco_top on from there in finer steps to the hot end, and
+    tempco_cold from 27 C down.
+    """
     hot_t, (hot_v, hot_bg, hot_a, hot_o) = read_wrdata(folder / "tempco_hot.txt", 4)
+    top_t, (top_v, top_bg, top_a, top_o) = read_wrdata(folder / "tempco_top.txt", 4)
     cold_t, (cold_v, cold_bg, cold_a, cold_o) = read_wrdata(folder / "tempco_cold.txt", 4)
-    temps = np.concatenate((cold_t[::-1], hot_t[1:]))
-    vref = np.concatenate((cold_v[::-1], hot_v[1:]))
-    ratio = np.concatenate((core_ratio(cold_bg, cold_a, cold_o), core_ratio(hot_bg, hot_a, hot_o)))
+    temps = np.concatenate((cold_t[::-1], hot_t[1:], top_t))
+    vref = np.concatenate((cold_v[::-1], hot_v[1:], top_v))
+    ratio = np.concatenate((core_ratio(cold_bg, cold_a, cold_o), core_ratio(hot_bg, hot_a, hot_o),
+                            core_ratio(top_bg, top_a, top_o)))
     return {"core_ratio": check_core(ratio), "tc_ppm": box_tc_ppm(temps, vref),
             "vref_min_mv": 1e3 * vref.min(), "vref_max_mv": 1e3 * vref.max()}
+
+
+CORE_STATES_COLUMNS = 10
+
+
+def read_core_states(folder):
+    """Both parts of the core_states sweep, joined in order of rising core current.
+
+    Each file holds, against the Vsg that holds vg: vg, i(vdrive), i(vamp), vbg, the loop and
+    output branch currents, the start-up's gate cn, qn, ocn and core_ok. The fine part runs up
+    from below the start-up's release, the coarse part on from there.
+    """
+    fine_vsg, fine = read_wrdata(folder / "core_states_fine.txt", CORE_STATES_COLUMNS)
+    coarse_vsg, coarse = read_wrdata(folder / "core_states_coarse.txt", CORE_STATES_COLUMNS)
+    vsg = np.concatenate((fine_vsg, coarse_vsg))
+    if np.any(np.diff(vsg) <= 0):
+        raise BenchError("the joined sweep's Vsg does not rise strictly")
+    return vsg, [np.concatenate(pair) for pair in zip(fine, coarse)]
+
+
+def crossings(vg, returned, pct, dead=1e-9):
+    """Zeros of the current that the loop returns into vg, as (pct, slope in A/V, stable).
+
+    A point within dead of zero takes no sign. A crossing lies between the last signed point
+    before it and the first after, and is stable where the returned current falls as vg rises.
+    """
+    signed = np.nonzero(np.abs(returned) > dead)[0]
+    found = []
+    for before, after in zip(signed[:-1], signed[1:]):
+        if np.sign(returned[before]) == np.sign(returned[after]):
+            continue
+        share = returned[before] / (returned[before] - returned[after])
+        at = pct[before] + share * (pct[after] - pct[before])
+        slope = (returned[after] - returned[before]) / (vg[after] - vg[before])
+        found.append((float(at), float(slope), bool(slope < 0)))
+    return found
+
+
+def core_states(folder):
+    """Stable operating points of the core above the start-up's release."""
+    vsg, (vg, i_drive, i_amp, vbg, branch, output, cn, qn, ocn, core_ok) = read_core_states(folder)
+    supply = float(np.max(vg + vsg))
+
+    # Scale the current by 600 mV / R3, with R3 from the largest current of the sweep
+    top = int(np.argmax(output))
+    if output[top] <= 0:
+        raise BenchError("the output branch carries no current")
+    pct = 100.0 * branch * (vbg[top] / output[top]) / 0.6
+    if pct.max() < 300.0:
+        raise BenchError(f"the sweep ends at {pct.max():.0f}% of the design current, short of 300%")
+
+    # Find the start-up's release, above which it stays off
+    on = np.nonzero(cn > supply / 2)[0]
+    if on.size == 0:
+        raise BenchError("the start-up is never on")
+    if on[-1] == pct.size - 1:
+        raise BenchError("the start-up is still on at the end of the sweep")
+    release = float(pct[on[-1] + 1])
+
+    # The loop returns into vg whatever the holding source must take out
+    returned = -i_drive
+    found = crossings(vg, returned, pct)
+    stable = [state for state in found if state[2] and state[0] > release]
+    for number, (at, slope, is_stable) in enumerate(found, 1):
+        kind = "stable" if is_stable else "unstable"
+        where = "above" if at > release else "below"
+        print(f"crossing {number}: {at:.1f}% of the design current, slope {slope * 1e6:.3g} uA/V, "
+              f"{kind}, {where} the release")
+    figures = {"stable_states": len(stable), "unstable_states": len(found) - sum(s[2] for s in found),
+               "release_pct": release}
+    if len(stable) == 1:
+        figures["state_pct"] = stable[0][0]
+    return figures
 
 
 def last_rise(t, signal, level):
@@ -167,10 +246,11 @@ def powerup(folder):
         "chosen_pair": chosen,
         "contest_vdd_v": float(np.interp(first_contest, t, vdd)),
         "closing_step_mv": 1e3 * float(np.max(np.abs(vref[after] - final))),
+        "vref_peak_mv": 1e3 * float(vref.max()),
     }
 
 
-BENCHES = {"core_start": core_start, "tempco": tempco, "powerup": powerup}
+BENCHES = {"core_start": core_start, "core_states": core_states, "tempco": tempco, "powerup": powerup}
 
 
 def main(argv=None):

@@ -11,6 +11,8 @@ from piesel.post import (
     check_core,
     core_ratio,
     core_start,
+    core_states,
+    crossings,
     first_rise,
     last_fall,
     main,
@@ -166,15 +168,17 @@ RAMP = 10e-6
 SUPPLY = 3.3
 
 
-def write_core_start(wrdata, tau, core_ok_at, vdd=None, vbg=None, core_ok=None):
-    """One run's record: a 10 us supply ramp, vbg rising from the ramp's end and core_ok's edge."""
+def write_core_start(wrdata, tau, core_ok_at, vdd=None, vbg=None, core_ok=None, vref=None):
+    """One run's record: a 10 us supply ramp, vbg rising from the ramp's end, core_ok's edge and vref."""
     if vdd is None:
         vdd = SUPPLY * np.clip(CORE_T / RAMP, 0.0, 1.0)
     if vbg is None:
         vbg = 0.6 * (1.0 - np.exp(-np.clip(CORE_T - RAMP, 0.0, None) / tau))
     if core_ok is None:
         core_ok = edge(CORE_T, core_ok_at - 0.5e-6, 1e-6, high=SUPPLY)
-    wrdata("core_start.txt", CORE_T, vdd, vbg, core_ok)
+    if vref is None:
+        vref = vbg
+    wrdata("core_start.txt", CORE_T, vdd, vbg, core_ok, vref)
 
 
 def core_settle_us(tau, window=20e-6):
@@ -197,6 +201,20 @@ def test_core_start_settling_and_release(tmp_path, wrdata, tau, core_ok_at, sett
     assert figures["release_pct"] == pytest.approx(core_release_pct(tau, core_ok_at), abs=0.01)
     assert figures["settle_us"] == pytest.approx(settle, abs=0.01)
     assert figures["release_pct"] == pytest.approx(release, abs=0.01)
+
+
+@pytest.mark.parametrize("peak_at", [5e-6, 60e-6])
+def test_core_start_vref_peak(tmp_path, wrdata, peak_at):
+    # vref follows vbg but for a 1 us spike to 2.64 V, during the ramp or long after it
+    vbg = 0.6 * (1.0 - np.exp(-np.clip(CORE_T - RAMP, 0.0, None) / 5e-6))
+    vref = vbg + (2.64 - vbg) * ((CORE_T >= peak_at) & (CORE_T < peak_at + 1e-6))
+    write_core_start(wrdata, tau=5e-6, core_ok_at=20e-6, vbg=vbg, vref=vref)
+    assert core_start(tmp_path)["vref_peak_mv"] == pytest.approx(2640.0)
+
+
+def test_core_start_vref_peak_without_overshoot_is_final(tmp_path, wrdata):
+    write_core_start(wrdata, tau=5e-6, core_ok_at=20e-6)
+    assert core_start(tmp_path)["vref_peak_mv"] == pytest.approx(600.0, abs=1e-3)
 
 
 def test_core_start_settled_before_ramp_end_is_zero(tmp_path, wrdata):
@@ -253,6 +271,125 @@ def test_core_start_garbled_file_raises(tmp_path, wrdata):
         core_start(tmp_path)
 
 
+# Core operating points
+
+STATES_SUPPLY = 3.3
+STATES_R3 = 100e3
+DESIGN = 0.6 / STATES_R3
+
+
+def states_current(vsg):
+    """Square-law mirror: the design current at 1.13 V, zero below 0.8 V."""
+    return DESIGN * (np.clip(vsg - 0.8, 0.0, None) / 0.33) ** 2
+
+
+def write_core_states(wrdata, returned, release=75.0, top=1.9, start=1.13):
+    """Both sweeps of core_states for a returned current given as a function of % of the design current."""
+    for name, vsg in (("core_states_fine.txt", np.arange(1.03, start + 0.1 + 1e-9, 0.002)),
+                      ("core_states_coarse.txt", np.arange(start + 0.11, top + 1e-9, 0.01))):
+        branch = states_current(vsg)
+        pct = 100.0 * branch / DESIGN
+        loop = returned(pct)
+        cn = np.where(pct < release, STATES_SUPPLY, 0.0)
+        high = np.full_like(vsg, STATES_SUPPLY)
+        wrdata(name, vsg, STATES_SUPPLY - vsg, -loop, loop, STATES_R3 * branch, branch, branch,
+               cn, 0 * vsg, high, high)
+
+
+def test_crossings_interpolate_and_sign_the_slope():
+    vg = np.array([2.0, 1.9, 1.8, 1.7])
+    pct = np.array([90.0, 100.0, 110.0, 120.0])
+    # Rising with current, so falling with vg: stable, at 105%
+    found = crossings(vg, np.array([-2e-6, -1e-6, 1e-6, 2e-6]), pct)
+    assert len(found) == 1
+    at, slope, stable = found[0]
+    assert at == pytest.approx(105.0) and stable
+    assert slope == pytest.approx(-2e-6 / 0.1)
+    # The same curve the other way round is unstable
+    at, slope, stable = crossings(vg, np.array([2e-6, 1e-6, -1e-6, -2e-6]), pct)[0]
+    assert at == pytest.approx(105.0) and not stable and slope > 0
+
+
+def test_crossings_skip_points_within_the_dead_band():
+    vg = np.array([2.0, 1.9, 1.8, 1.7])
+    pct = np.array([90.0, 100.0, 110.0, 120.0])
+    found = crossings(vg, np.array([-1e-6, 1e-12, -1e-12, 3e-6]), pct)
+    assert len(found) == 1
+    assert found[0][0] == pytest.approx(90.0 + 30.0 * 0.25)
+
+
+def test_core_states_one_stable_crossing(tmp_path, wrdata):
+    # The loop sinks below 100% and sources above it, like an amplifier with gain.
+    write_core_states(wrdata, lambda pct: 1e-7 * (pct - 100.0))
+    figures = core_states(tmp_path)
+    assert figures["stable_states"] == 1
+    assert figures["unstable_states"] == 0
+    assert figures["state_pct"] == pytest.approx(100.0, abs=0.5)
+    assert figures["release_pct"] == pytest.approx(75.0, abs=1.0)
+
+
+def test_core_states_three_crossings(tmp_path, wrdata):
+    # A second stable state at 250% with an unstable one at 180% between them
+    write_core_states(wrdata, lambda pct: 1e-11 * (pct - 100.0) * (pct - 180.0) * (pct - 250.0))
+    figures = core_states(tmp_path)
+    assert figures["stable_states"] == 2
+    assert figures["unstable_states"] == 1
+    assert "state_pct" not in figures
+
+
+def test_core_states_without_a_crossing(tmp_path, wrdata):
+    # Sources everywhere and never touches zero: no state at all
+    write_core_states(wrdata, lambda pct: 1e-6 + 1e-9 * (pct - 150.0) ** 2)
+    figures = core_states(tmp_path)
+    assert figures["stable_states"] == 0
+    assert figures["unstable_states"] == 0
+
+
+def test_core_states_ignores_a_state_below_the_release(tmp_path, wrdata):
+    # A stable crossing at 50% lies below the 75% release and does not count
+    write_core_states(wrdata, lambda pct: np.where(pct < 70.0, 1e-7 * (pct - 50.0), 1e-7 * (pct - 100.0)))
+    figures = core_states(tmp_path)
+    assert figures["stable_states"] == 1
+    assert figures["state_pct"] == pytest.approx(100.0, abs=0.5)
+
+
+def test_core_states_short_sweep_raises(tmp_path, wrdata):
+    write_core_states(wrdata, lambda pct: 1e-7 * (pct - 100.0), top=1.3)
+    with pytest.raises(BenchError, match="short of 300%"):
+        core_states(tmp_path)
+
+
+def test_core_states_start_up_never_releasing_raises(tmp_path, wrdata):
+    write_core_states(wrdata, lambda pct: 1e-7 * (pct - 100.0), release=1e6)
+    with pytest.raises(BenchError, match="still on"):
+        core_states(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["core_states_fine.txt", "core_states_coarse.txt"])
+def test_core_states_missing_sweep_raises(tmp_path, wrdata, name):
+    write_core_states(wrdata, lambda pct: 1e-7 * (pct - 100.0))
+    (tmp_path / name).unlink()
+    with pytest.raises(BenchError, match="missing"):
+        core_states(tmp_path)
+
+
+def test_core_states_garbled_sweep_raises(tmp_path, wrdata):
+    write_core_states(wrdata, lambda pct: 1e-7 * (pct - 100.0))
+    path = tmp_path / "core_states_coarse.txt"
+    path.write_text(path.read_text().replace("e-", "x-", 1))
+    with pytest.raises(BenchError, match="numeric"):
+        core_states(tmp_path)
+
+
+def test_core_states_overlapping_parts_raise(tmp_path, wrdata):
+    write_core_states(wrdata, lambda pct: 1e-7 * (pct - 100.0))
+    coarse = np.loadtxt(tmp_path / "core_states_coarse.txt")
+    coarse[:, ::2] -= 0.05
+    np.savetxt(tmp_path / "core_states_coarse.txt", coarse)
+    with pytest.raises(BenchError, match="rise strictly"):
+        core_states(tmp_path)
+
+
 # Core current check
 
 def test_core_ratio_known_values():
@@ -294,16 +431,21 @@ def test_check_core_accepts_one_hundred_ten_percent():
 
 # Temperature coefficient
 
-HOT = np.array([27.0, 40.0, 53.0, 66.0, 79.0, 92.0, 105.0])
+HOT = np.array([27.0, 40.25, 53.5, 66.75, 80.0, 85.0, 90.0, 95.0, 100.0, 105.0])
 COLD = np.array([27.0, 13.6, 0.2, -13.2, -26.6, -40.0])
+TOP = 5  # the last five hot points are the fine steps of tempco_top
 VBG = 0.58
 OUTPUT = 12e-6
 
 
 def write_tempco(wrdata, hot_v, cold_v, hot_ratio=None, cold_ratio=None):
-    """Both sweeps from 27 C, with the core's branch current set for the given ratios."""
-    for name, temps, vref, ratio in (("hot", HOT, hot_v, hot_ratio), ("cold", COLD, cold_v, cold_ratio)):
-        ratio = np.ones_like(temps) if ratio is None else np.asarray(ratio)
+    """The sweeps from 27 C, with the core's branch current set for the given ratios."""
+    hot_ratio = np.ones_like(HOT) if hot_ratio is None else np.asarray(hot_ratio)
+    cold_ratio = np.ones_like(COLD) if cold_ratio is None else np.asarray(cold_ratio)
+    hot_v = np.asarray(hot_v)
+    for name, temps, vref, ratio in (("hot", HOT[:-TOP], hot_v[:-TOP], hot_ratio[:-TOP]),
+                                     ("top", HOT[-TOP:], hot_v[-TOP:], hot_ratio[-TOP:]),
+                                     ("cold", COLD, cold_v, cold_ratio)):
         vbg = np.full_like(temps, VBG)
         output = np.full_like(temps, OUTPUT)
         branch = ratio * 0.6 * output / vbg
@@ -316,10 +458,10 @@ def linear(temps, slope):
 
 @pytest.mark.parametrize("slope, low_mv, high_mv", [(10e-6, 599.598, 600.468), (-10e-6, 599.532, 600.402)])
 def test_tempco_joins_both_sweeps(tmp_path, wrdata, slope, low_mv, high_mv):
-    # The joined sweep has a mean temperature of 33 C, so the mean vref is 0.6 * (1 + 6 slope).
+    # The joined sweep has a mean temperature of 45.1 C, so the mean vref is 0.6 * (1 + 18.1 slope).
     write_tempco(wrdata, linear(HOT, slope), linear(COLD, slope))
     figures = tempco(tmp_path)
-    assert figures["tc_ppm"] == pytest.approx(10.0 / (1.0 + 6.0 * slope), rel=1e-7)
+    assert figures["tc_ppm"] == pytest.approx(10.0 / (1.0 + 18.1 * slope), rel=1e-7)
     assert figures["vref_min_mv"] == pytest.approx(low_mv, abs=1e-6)
     assert figures["vref_max_mv"] == pytest.approx(high_mv, abs=1e-6)
     assert figures["core_ratio"] == pytest.approx(1.0)
@@ -364,7 +506,7 @@ def test_tempco_swapped_sweeps_raise(tmp_path, wrdata):
         tempco(tmp_path)
 
 
-@pytest.mark.parametrize("name", ["tempco_hot.txt", "tempco_cold.txt"])
+@pytest.mark.parametrize("name", ["tempco_hot.txt", "tempco_top.txt", "tempco_cold.txt"])
 def test_tempco_missing_sweep_raises(tmp_path, wrdata, name):
     write_tempco(wrdata, linear(HOT, 10e-6), linear(COLD, 10e-6))
     (tmp_path / name).unlink()
@@ -429,6 +571,7 @@ def test_powerup_figures(tmp_path, wrdata, chosen):
     assert figures["idd_ua"] == pytest.approx(21.0, abs=1e-6)
     assert figures["contest_vdd_v"] == pytest.approx(1.3365, abs=1e-6)
     assert figures["closing_step_mv"] == pytest.approx(10.0, abs=1e-4)
+    assert figures["vref_peak_mv"] == pytest.approx(1e3 * FINAL + 10.0, abs=0.01)
 
 
 def test_powerup_ready_sets_startup_after_settling(tmp_path, wrdata):
@@ -513,7 +656,7 @@ def test_main_prints_figures(tmp_path, wrdata, monkeypatch, capsys):
     assert main(["tempco"]) == 0
     figures = figures_printed(capsys.readouterr().out)
     assert set(figures) == {"core_ratio", "tc_ppm", "vref_min_mv", "vref_max_mv"}
-    assert figures["tc_ppm"] == pytest.approx(10.0 / (1.0 + 6e-5), rel=1e-5)
+    assert figures["tc_ppm"] == pytest.approx(10.0 / (1.0 + 18.1e-5), rel=1e-6)
     assert figures["vref_min_mv"] == pytest.approx(599.598, abs=1e-3)
 
 
@@ -530,7 +673,7 @@ def test_main_runs_core_start(tmp_path, wrdata, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["core_start"]) == 0
     figures = figures_printed(capsys.readouterr().out.split("\n", 1)[1])
-    assert figures == pytest.approx({"settle_us": 36.84, "release_pct": 91.79}, abs=0.01)
+    assert figures == pytest.approx({"settle_us": 36.84, "release_pct": 91.79, "vref_peak_mv": 600.0}, abs=0.01)
 
 
 @pytest.mark.parametrize("argv", [[], ["noise"], ["tempco", "powerup"]])

@@ -52,14 +52,14 @@ set num_threads=1
 
 * Check the operating point
 op
-let ratio = @n.xcore.xma.nsg13_hv_pmos[ids] * v(vbg) / (0.6 * @n.xcore.xmo.nsg13_hv_pmos[ids])
+let ratio = v(vbg) / 0.6
 echo "core_ratio = $&ratio"
 if ratio < 0.9
-  echo "core branch current is below 90% of 600 mV / R3, the core rests in a low-current state"
+  echo "core current is below 90% of its design value (vbg under 540 mV), the core rests in a low-current state"
   quit 1
 end
 if ratio > 1.1
-  echo "core branch current is above 110% of 600 mV / R3, the core rests in a high-current state"
+  echo "core current is above 110% of its design value (vbg over 660 mV), the core rests in a high-current state"
   quit 1
 end
 

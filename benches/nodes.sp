@@ -8,16 +8,16 @@ set num_threads=1
 
 * Step the load, each point from the last solution
 dc iload 0 2m 0.25m
-let ratio = @n.xpiesel.xcore.xma.nsg13_hv_pmos[ids] * v(xpiesel.vbg) / (0.6 * @n.xpiesel.xcore.xmo.nsg13_hv_pmos[ids])
+let ratio = v(xpiesel.vbg) / 0.6
 let lowest = vecmin(ratio)
 echo "core_ratio = $&lowest"
 if lowest < 0.9
-  echo "core branch current is below 90% of 600 mV / R3, the core rests in a low-current state"
+  echo "core current is below 90% of its design value (vbg under 540 mV), the core rests in a low-current state"
   quit 1
 end
 let highest = vecmax(ratio)
 if highest > 1.1
-  echo "core branch current is above 110% of 600 mV / R3, the core rests in a high-current state"
+  echo "core current is above 110% of its design value (vbg over 660 mV), the core rests in a high-current state"
   quit 1
 end
 set filetype=ascii

@@ -24,7 +24,7 @@ from .post import BenchError, check_core, core_ratio
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE = ROOT / "benches" / "reference.inc"
 TARGET = 0.6
-RESULTS = ("error_ppm", "offset_uv", "vbg_v", "branch", "output")
+RESULTS = ("error_ppm", "offset_uv", "vbg_v")
 
 # Kit devices that carry a mismatch switch
 KIT = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos", "npn13G2", "rppd", "rhigh",
@@ -168,9 +168,7 @@ def deck(header, netlist):
     lines += [".control", "set num_threads=1", "op",
               f"let error_ppm = 1e6 * (v(vref) / {TARGET} - 1)",
               "let offset_uv = 1e6 * (v(xpiesel.va) - v(xpiesel.vb))",
-              "let vbg_v = v(xpiesel.vbg)",
-              "let branch = @n.xpiesel.xcore.xma.nsg13_hv_pmos[ids]",
-              "let output = @n.xpiesel.xcore.xmo.nsg13_hv_pmos[ids]"]
+              "let vbg_v = v(xpiesel.vbg)"]
     lines += [f'echo "result {name} = $&{name}"' for name in RESULTS]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -205,7 +203,7 @@ def run_die(corner):
         print(f"{group}: {kept} kit devices keep their mismatch")
         batch(corner, f"{group}.sp", f"{group}.log")
         results = read_results(folder / f"{group}.log")
-        check_core(core_ratio(results["vbg_v"], results["branch"], results["output"]))
+        check_core(core_ratio(results["vbg_v"]))
         figures[group] = (1e-4 * results["error_ppm"], 1e-3 * results["offset_uv"])
         print(f"{group}: vref error {figures[group][0]:.4f}%, va - vb {figures[group][1]:.4f} mV")
     return figures

@@ -108,8 +108,7 @@ def test_a_group_with_no_device_fails():
 
 # Reading a group's log
 
-RESULTS = ("result error_ppm = 512.3\nresult offset_uv = 200.5\nresult vbg_v = 0.6003\n"
-           "result branch = -6.02e-06\nresult output = -6.02e-06\n")
+RESULTS = "result error_ppm = 512.3\nresult offset_uv = 200.5\nresult vbg_v = 0.6003\n"
 
 
 def test_a_group_log_is_read(tmp_path):

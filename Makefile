@@ -27,7 +27,7 @@ WATCH := python3 -m piesel.watch
 
 sim: $(COSIM)
 ifeq ($(SEED),)
-	@echo "make sim: one power-up transient of the whole reference at $(CORNER), about 20 minutes of one core"
+	@echo "make sim: one power-up transient of the whole reference at $(CORNER), about 7 minutes of one core"
 	@status=0; $(WATCH) build/sim -- $(SIGNOFF) sim $(CONFIG) powerup --corner $(CORNER) $(POWERUP_AT) \
 	    -j 1 --out build/sim || status=$$?; \
 	python3 -m piesel.report sim build/sim $(CORNER) && exit $$status
@@ -57,13 +57,12 @@ signoff: $(COSIM)
 	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
-# Write the benches' nodesets from a load sweep of the whole reference at each corner. Each sweep
-# starts from the present nodesets, so a corner that no longer converges needs its set first.
+# Write the benches' nodesets from a power-up of the whole reference at each corner, at no load and 2 mA
 NODES := build/nodes/spec/nodes
 nodesets:
 	mkdir -p build
 	{ cat $(CONFIG); printf '\n[[bench]]\nname = "nodes"\ndeck = "benches/nodes.sp"\n'; } > build/nodes.toml
-	$(SIGNOFF) sim build/nodes.toml nodes --corner typ,slow,fast -j 2 --out build/nodes
+	$(SIGNOFF) sim build/nodes.toml nodes --corner typ,slow,fast -j 3 --out build/nodes
 	python3 -m piesel.nodesets typ=$(NODES)/typ/nodes.raw slow=$(NODES)/slow/nodes.raw fast=$(NODES)/fast/nodes.raw
 
 # Split the VREF error and va - vb of seeded dies by device group, at the corner's temperature

@@ -34,15 +34,24 @@ Cload vref 0 50p
 Voffset vb_amp vb dc {offset_mv * 1e-3}
 
 * KLU solves this size of matrix faster than the default solver, and only .noise needs the latter.
-.option method=gear reltol=1e-4 klu
-.save v(vdd) v(vbg) v(core_ok) v(vref)
+* The transient runs at ngspice's default reltol of 1e-3, as powerup does: at 1e-4 the 10 us ramp
+* of the typical corner stopped at 30 us with a timestep too small in the npn13G2 array.
+.option method=gear reltol=1e-3 klu
+.save v(vdd) v(vbg) v(core_ok) v(vref) v(xsupport.cn) @n.xsupport.xpx.nsg13_hv_pmos[ids]
 
 .control
 set num_threads=1
 let tstop = (ramp + 100) * 1u
 let tstep = 100n
-tran $&tstep $&tstop 0 1u
-wrdata core_start.txt v(vdd) v(vbg) v(core_ok) v(vref)
+
+* Limit the step to 100 ns
+* Between about 1.8 and 2.6 V of a slow ramp the core cycles between its over-current clamp and
+* the starved amplifier, and after a 10 us ramp the amplifier leaves its rail some 20 us later in
+* one fast step. Longer steps across those edges end in a timestep failure.
+let tmax = 100n
+
+tran $&tstep $&tstop 0 $&tmax
+wrdata core_start.txt v(vdd) v(vbg) v(core_ok) v(vref) v(xsupport.cn) @n.xsupport.xpx.nsg13_hv_pmos[ids]
 echo "ramp_end_us = $&ramp"
 .endc
 .end

@@ -44,7 +44,7 @@ Vdrive vdd drive dc 0
 Rdrive drive vg 1e12
 
 .include benches/nodesets_blocks.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 * The core's current is read from the start-up's tap XPX, an eighth of the mirror with the core's
 * cascode, since the drawn core's devices are renumbered in its extracted netlist.
 .save v(vdd) v(vg) v(vbg) i(vdrive) i(vamp) @n.xsupport.xpx.nsg13_hv_pmos[ids]
@@ -70,9 +70,16 @@ if state_temp < 999
     option temp = $&state_temp
   end
 end
-let last = length(v(vg)) - 1
-let start = v(vdd)[last] - v(vg)[last]
-let threshold = @n.xsupport.xpx.nsg13_hv_pmos[vth][last]
+* Read the last point, a scalar when no walk ran
+let count = length(v(vg))
+if count > 1
+  let last = count - 1
+  let start = v(vdd)[last] - v(vg)[last]
+  let threshold = @n.xsupport.xpx.nsg13_hv_pmos[vth][last]
+else
+  let start = v(vdd) - v(vg)
+  let threshold = @n.xsupport.xpx.nsg13_hv_pmos[vth]
+end
 echo "closed_loop_vsg = $&start"
 * The closed loop's tap current and vbg scale the sweep to the design current (vbg at 600 mV)
 wrdata core_states_loop.txt v(vbg) @n.xsupport.xpx.nsg13_hv_pmos[ids]

@@ -18,10 +18,15 @@ Rlogic logic_src vdd_logic 1
 * Load
 Cload vref 0 50p
 
-* Clock and reset through their source impedance
-Vclock clock_src 0 pulse(0 {vdd_logic} 0.5u 10n 10n 490n 1u)
-Rclock clock_src clk 1k
-Cclock clk 0 20f
+* Clock, 1 MHz
+* The clock reaches the logic alone, so it is a digital source: an analog pulse puts four
+* breakpoints into each microsecond of the whole reference's transient.
+Vrate rate 0 1
+Aclock rate clk_d clock
+.model clock d_osc(cntl_array=[0 2] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=180
++ rise_delay=1n fall_delay=1n)
+
+* Reset through its source impedance
 Vreset reset_src 0 pwl(0 0 {rst_us*1e-6} 0 {rst_us*1e-6+10e-9} {vdd_logic})
 Rreset reset_src rst_n 1k
 Creset rst_n 0 20f
@@ -32,7 +37,7 @@ Creset rst_n 0 20f
 .model to_logic adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2} input_load=1f
 + t_rise=2n t_fall=2n
-Ain [clk rst_n cmp core_ok_lv] [clk_d rst_n_d cmp_d core_ok_d] to_logic
+Ain [rst_n cmp core_ok_lv] [rst_n_d cmp_d core_ok_d] to_logic
 Alogic [core_ok_d cmp_d rst_n_d clk_d]
 + [survivor2_d survivor1_d survivor0_d ready_d cmp_on_d strobe_d int_reset_d contest_d
 +  crossed7_d crossed6_d crossed5_d crossed4_d crossed3_d crossed2_d crossed1_d crossed0_d
@@ -81,7 +86,11 @@ R19 drive19 ctl19 1k
 set num_threads=1
 let tstep = 100n
 let tstop_s = tstop * 1u
-tran $&tstep $&tstop_s 0 1u
+
+* Limit the step to 100 ns, as in core_start
+* On a seeded die the amplifier leaves its rail some 20 us after a 10 us ramp in one fast step,
+* and 1 us steps across it ended in a timestep failure (typical choice dies 1 and 2).
+tran $&tstep $&tstop_s 0 100n
 rusage time
 wrdata powerup.txt v(vref) v(vdd) v(xpiesel.vbg) v(ready) v(ctl16) v(core_ok_lv) v(cmp) i(vsupply) i(vlogic) v(survivor0) v(survivor1) v(survivor2) v(ctl18)
 .endc

@@ -8,7 +8,7 @@ Xamp vdd vss vbg vref vref ib output_buffer_amp
 .subckt output_buffer_amp vdd vss vinp vinn vout ib
 
 * derive the bias lines from ib
-XM1 ib ib vss vss sg13_hv_nmos w=15u l=30u ng=5 ; ib diode, 0.5 uA a finger, long so the folding sinks match
+XM1 ib ib vss vss sg13_hv_nmos w=30u l=30u ng=5 ; ib diode, 1 uA a finger, long so the folding sinks match
 XM2 pbias ib vss vss sg13_hv_nmos w=12u l=30u ng=2 ; 2 uA into the PMOS reference
 * pbias also drives the load cascodes, so the width of XM3 sets the load Vsd (about 0.25 V).
 XM3 pbias pbias vdd vdd sg13_hv_pmos w=3.5u l=4u ; Vsg about 0.25 V above that of XM16
@@ -50,17 +50,6 @@ XR1 miller vout vss rppd w=1u l=66u ; 17 kOhm
 * filter the input
 * The core drives vinp through 100 kOhm, and the Cgs of XM9 would put a pole at a few MHz into the loop.
 XC2 vinp vss cap_cmim w=60u l=60u ; 5.4 pF holds vinp
-
-* hold the pass device off without bias
-* While the supply ramps and ib is still small, the gate has no drive of its own and the pass device
-* would follow vdd. run holds the gate at vdd until ib passes about a tenth of its final value, where
-* the first stage takes over.
-XM20 run ib vss vss sg13_hv_nmos w=3u l=6u ; the density of XM1, 2.5 uA
-XM21 run vss vdd vdd sg13_hv_pmos w=0.5u l=100u ; weak load, on with no bias current
-XM22 runb run vdd vdd sg13_hv_pmos w=1u l=0.5u
-XM23 runb run vss vss sg13_hv_nmos w=0.5u l=0.5u
-XM24 gate runb vdd vdd sg13_hv_pmos w=1u l=0.5u
-XC3 vdd run cap_cmim w=7u l=7u ; 75 fF, holds run at vdd while the supply ramps
 
 * add estimated wire loads, and the well of XM8 and XM9 on tail
 XCW1 tail vss cparasitic c=200f

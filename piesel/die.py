@@ -41,6 +41,10 @@ UNIT_DEPTH = 5  # dots in xpiesel.xcore.x1x.xg1.xq1.t, a node inside a unit npn1
 # run of 3bdc10b it ran in 44 of the 96 dies and brought none of them to an operating point. A step
 # size of 0 turns it off.
 NO_OPTRAN = "optran 1 1 1 0 1u 0"
+# Gmin or source stepping costs 20 to 55 s a state against 1 to 3 s from nodesets. At the fast corner
+# every state of a die needed it (about 1,400 s a die), so a die stops at its fourth stepped state
+# and counts as failed.
+MAX_STEPPED = 3
 # Transient lengths of a choice die: the normal power-up, and the slow ramp with its early reset
 TRANSIENTS = {"normal": (10, 20, 340), "slow_ramp": (1000, 5, 1150)}
 
@@ -214,6 +218,7 @@ class Die:
         self.temp = corner["temp"]
         self.order = list(self.ATTEMPTS)
         self.loaded = None
+        self.stepped = 0
 
     def load(self, attempt, levels, pin, kind):
         """Source the deck with nodesets for this attempt, then drive the lines, the pin and the temperature."""
@@ -259,8 +264,14 @@ class Die:
                 self.spice.command(f"option temp = {self.temp:.6g}")
                 self.spice.command("option gminsteps=0")
                 self.spice.command("option srcsteps=0")
+            elif attempt == "stepping" and self.stepped >= MAX_STEPPED:
+                errors.append(f"stepping: {MAX_STEPPED} states of this die already needed gmin or source "
+                              "stepping, the most that a die may")
+                break
             else:
                 self.load(attempt, levels, pin, kind)
+            if attempt == "stepping":
+                self.stepped += 1
             before = self.spice.iterations()
             started = time.process_time()
             try:
@@ -535,6 +546,7 @@ def choice(corner, transient="normal"):
     return {"choice_match": match, "survivor_offset_mv": figures["survivor_offset_mv"],
             "margin_mv": figures["margin_mv"], "startup_us": measured["startup_us"],
             "ready_us": measured["ready_us"], "vref_mv": measured["vref_mv"],
+            "contest_vdd_v": measured["contest_vdd_v"],
             "transient_pair": measured["chosen_pair"], "rule_pair": figures["survivor"]}
 
 

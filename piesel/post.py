@@ -63,8 +63,12 @@ def first_rise(t, signal, level):
 
 
 def core_start(folder):
-    """Settling of vbg after the supply ramp, vbg at the release of the start-up and the peak of vref."""
-    t, (vdd, vbg, core_ok, vref) = read_transient(folder / "core_start.txt", 4)
+    """Settling of vbg after the supply ramp, the core's current at the start-up's release and the peak of vref.
+
+    The current is read from the start-up's tap XPX, an eighth of the core mirror, and the release
+    is the last fall of the start-up's gate cn.
+    """
+    t, (vdd, vbg, core_ok, vref, gate, tap) = read_transient(folder / "core_start.txt", 6)
 
     # Take the ramp's end as the supply's arrival within 0.1% of its final value
     supply = vdd[-1]
@@ -73,7 +77,18 @@ def core_start(folder):
         raise BenchError("the supply never reaches its final value")
     settle = settle_us(t, vbg, t0=ramp_end, band=0.01, window=20e-6)
 
-    # Read vbg when core_ok rises for good
+    # Read the tap's current where the start-up lets go for good
+    release = last_fall(t, gate, supply / 2)
+    if release is None:
+        raise BenchError("the start-up never lets go")
+    if gate[-1] > supply / 2:
+        raise BenchError("the start-up is still on at the end")
+    final = tap[t >= t[-1] - 20e-6].mean()
+    if final <= 0:
+        raise BenchError("the core carries no current at the end")
+    release_pct = 100.0 * np.interp(release, t, tap) / final
+
+    # core_ok must rise for good
     # A glitch while the detector's nodes are still charging does not count: the logic
     # restarts its count whenever core_ok falls before ready.
     rise = last_rise(t, core_ok, supply / 2)
@@ -81,10 +96,10 @@ def core_start(folder):
         raise BenchError("core_ok never rises")
     if core_ok[-1] < supply / 2:
         raise BenchError("core_ok is low at the end")
-    final = vbg[t >= t[-1] - 20e-6].mean()
-    release = 100.0 * np.interp(rise, t, vbg) / final
-    print(f"settles {settle:.2f} us after the ramp, core_ok for good at {rise * 1e6:.2f} us")
-    return {"settle_us": settle, "release_pct": release, "vref_peak_mv": 1e3 * float(vref.max())}
+    print(f"settles {settle:.2f} us after the ramp, start-up off at {release * 1e6:.2f} us, "
+          f"core_ok for good at {rise * 1e6:.2f} us")
+    return {"settle_us": settle, "release_pct": release_pct, "vref_peak_mv": 1e3 * float(vref.max()),
+            "core_ok_us": 1e6 * rise}
 
 
 def core_ratio(vbg):

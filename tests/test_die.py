@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from piesel.die import (ROOT, Die, DieError, contests, dc_deck, levels_for, rest_offsets_mv, selection_loss_mv,
+from piesel.die import (MAX_STEPPED, ROOT, Die, DieError, contests, dc_deck, levels_for, rest_offsets_mv, selection_loss_mv,
                         temperature_points, transient_contests, transient_deck)
 from piesel.post import BenchError
 from piesel.selection import margin, rule_from_offsets
@@ -428,6 +428,7 @@ def ladder_die(tmp_path, failing, solved=True):
     die.temp = 27.0
     die.order = list(Die.ATTEMPTS)
     die.loaded = None
+    die.stepped = 0
     return die
 
 
@@ -463,6 +464,16 @@ def test_solve_fails_as_a_die_when_every_attempt_fails(tmp_path):
     with pytest.raises(DieError, match="contest 0 against 1, phase 1 found no operating point: own: .*"
                                        "shared: .*stepping: "):
         die.solve("contest 0 against 1, phase 1", levels_for(1.2, (0, 1), (), True), pin=2.16, kind="contest")
+
+
+def test_solve_stops_a_die_past_its_stepped_states(tmp_path):
+    # Own and shared nodesets fail in every state, so each state needs stepping
+    die = ladder_die(tmp_path, {("own", False), ("shared", False)})
+    for pair in range(MAX_STEPPED):
+        die.solve(f"pair {pair} in the loop", levels_for(1.2, (pair,)))
+    assert [entry[1] for entry in die.log] == ["stepping"] * MAX_STEPPED
+    with pytest.raises(DieError, match=f"{MAX_STEPPED} states of this die already needed gmin"):
+        die.solve("pair 7 in the loop", levels_for(1.2, (7,)))
 
 
 def test_solve_pins_vg_and_holds_eaout_in_a_contest(tmp_path):

@@ -168,8 +168,9 @@ RAMP = 10e-6
 SUPPLY = 3.3
 
 
-def write_core_start(wrdata, tau, core_ok_at, vdd=None, vbg=None, core_ok=None, vref=None):
-    """One run's record: a 10 us supply ramp, vbg rising from the ramp's end, core_ok's edge and vref."""
+def write_core_start(wrdata, tau, core_ok_at, vdd=None, vbg=None, core_ok=None, vref=None, gate=None):
+    """One run's record: a 10 us supply ramp, vbg rising from the ramp's end, core_ok's edge, vref,
+    the start-up's gate falling 1 us before core_ok and the tap current following vbg."""
     if vdd is None:
         vdd = SUPPLY * np.clip(CORE_T / RAMP, 0.0, 1.0)
     if vbg is None:
@@ -178,7 +179,10 @@ def write_core_start(wrdata, tau, core_ok_at, vdd=None, vbg=None, core_ok=None, 
         core_ok = edge(CORE_T, core_ok_at - 0.5e-6, 1e-6, high=SUPPLY)
     if vref is None:
         vref = vbg
-    wrdata("core_start.txt", CORE_T, vdd, vbg, core_ok, vref)
+    if gate is None:
+        gate = SUPPLY - edge(CORE_T, core_ok_at - 1.5e-6, 1e-6, high=SUPPLY)
+    tap = 0.75e-6 * vbg / 0.6
+    wrdata("core_start.txt", CORE_T, vdd, vbg, core_ok, vref, gate, tap)
 
 
 def core_settle_us(tau, window=20e-6):
@@ -189,11 +193,12 @@ def core_settle_us(tau, window=20e-6):
 
 
 def core_release_pct(tau, core_ok_at):
-    return 100.0 * (1.0 - math.exp(-(core_ok_at - RAMP) / tau))
+    """The tap's share of its final current where the gate crosses half the supply, 1 us before core_ok."""
+    return 100.0 * (1.0 - math.exp(-(core_ok_at - 1e-6 - RAMP) / tau))
 
 
-@pytest.mark.parametrize("tau, core_ok_at, settle, release", [(8e-6, 30e-6, 36.84, 91.79),
-                                                              (5e-6, 12e-6, 23.04, 32.97)])
+@pytest.mark.parametrize("tau, core_ok_at, settle, release", [(8e-6, 30e-6, 36.84, 90.70),
+                                                              (5e-6, 12e-6, 23.04, 18.13)])
 def test_core_start_settling_and_release(tmp_path, wrdata, tau, core_ok_at, settle, release):
     write_core_start(wrdata, tau=tau, core_ok_at=core_ok_at)
     figures = core_start(tmp_path)
@@ -225,13 +230,19 @@ def test_core_start_settled_before_ramp_end_is_zero(tmp_path, wrdata):
 
 
 @pytest.mark.parametrize("glitch_at", [11e-6, 14e-6])
-def test_core_start_release_reads_last_rise(tmp_path, wrdata, glitch_at):
-    # A short core_ok glitch before the final rise is not the release.
-    core_ok = edge(CORE_T, 20e-6 - 0.5e-6, 1e-6, high=SUPPLY)
-    core_ok[(CORE_T >= glitch_at) & (CORE_T < glitch_at + 1e-6)] = SUPPLY
-    write_core_start(wrdata, tau=5e-6, core_ok_at=20e-6, core_ok=core_ok)
+def test_core_start_release_reads_last_fall(tmp_path, wrdata, glitch_at):
+    # The start-up's gate rising again for 1 us after an early fall: the last fall is the release.
+    gate = SUPPLY - edge(CORE_T, 20e-6 - 1.5e-6, 1e-6, high=SUPPLY)
+    gate[CORE_T < glitch_at] = 0.0
+    write_core_start(wrdata, tau=5e-6, core_ok_at=20e-6, gate=gate)
     figures = core_start(tmp_path)
     assert figures["release_pct"] == pytest.approx(core_release_pct(5e-6, 20e-6), abs=0.01)
+
+
+def test_core_start_gate_on_at_end_raises(tmp_path, wrdata):
+    write_core_start(wrdata, tau=5e-6, core_ok_at=20e-6, gate=np.full_like(CORE_T, SUPPLY))
+    with pytest.raises(BenchError, match="never lets go|still on"):
+        core_start(tmp_path)
 
 
 def test_core_start_core_ok_low_at_end_raises(tmp_path, wrdata):
@@ -668,7 +679,8 @@ def test_main_runs_core_start(tmp_path, wrdata, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["core_start"]) == 0
     figures = figures_printed(capsys.readouterr().out.split("\n", 1)[1])
-    assert figures == pytest.approx({"settle_us": 36.84, "release_pct": 91.79, "vref_peak_mv": 600.0}, abs=0.01)
+    assert figures == pytest.approx({"settle_us": 36.84, "release_pct": 90.70, "vref_peak_mv": 600.0,
+                                    "core_ok_us": 30.0}, abs=0.01)
 
 
 @pytest.mark.parametrize("argv", [[], ["noise"], ["tempco", "powerup"]])

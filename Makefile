@@ -22,7 +22,7 @@ $(COSIM): rtl/survivor_ctrl.sv rtl/survivor_cosim.sv tb/build_cosim
 # Power up the whole reference once, nominal or one seeded die
 # A seeded run draws two dies with signoff's --seed SEED, the fewest that signoff draws, and prints the
 # first one's figures whatever the two-die statistic says; a missing figure still fails.
-POWERUP_AT := --at ramp_us=10 --at rst_us=20 --at tstop_us=340
+POWERUP_AT := --at ramp_us=10 --at rst_us=20 --at tstop_us=370
 WATCH := python3 -m piesel.watch
 
 sim: $(COSIM)

@@ -33,10 +33,10 @@ Cload vref 0 50p
 * Amplifier offset
 Voffset vb_amp vb dc {offset_mv * 1e-3}
 
-* KLU solves this size of matrix faster than the default solver, and only .noise needs the latter.
-* The transient runs at ngspice's default reltol of 1e-3, as powerup does: at 1e-4 the 10 us ramp
-* of the typical corner stopped at 30 us with a timestep too small in the npn13G2 array.
-.option method=gear reltol=1e-3 klu
+* The transient runs at ngspice's default reltol of 1e-3 with the default solver, vntol and abstol
+* of powerup: with KLU at 1e-4 the 10 us ramp of the typical corner stopped at 30 us with a timestep
+* too small in the npn13G2 array.
+.option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5
 .save v(vdd) v(vbg) v(core_ok) v(vref) v(xsupport.cn) @n.xsupport.xpx.nsg13_hv_pmos[ids]
 
 .control

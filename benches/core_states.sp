@@ -5,8 +5,7 @@ core operating points, loop broken at vg
 * the over-current pull-up) returns a current into it. Each zero of that current is an operating
 * point of the whole reference, stable where the current falls as vg rises.
 
-.param offset_mv = 1.6 vsg_max = 1.9 state_temp = 999 iload = 0
-.csparam vsg_max = {vsg_max}
+.param offset_mv = 1.6 state_temp = 999 iload = 0
 .csparam state_temp = {state_temp}
 
 * Supplies and idle logic inputs
@@ -96,7 +95,9 @@ set start = $&start
 set bottom = $&bottom
 set knee = $&knee
 set coarse = $&coarse
-set top = $&vsg_max
+* The coarse part ends 0.9 V above the closed loop's Vsg, past three times the design current
+let top = start + 0.9
+set top = $&top
 
 * Hold vg and carry it down to the bottom, then sweep up
 * 2 mV steps carry Newton's method across the start-up's release and the edges of core_ok.

@@ -1,7 +1,7 @@
 power-up and selection of the whole reference
 .include cells/piesel.spice
 
-.param ramp_us = 10 rst_us = 20 tstop_us = 340
+.param ramp_us = 10 rst_us = 20 tstop_us = 370
 .csparam tstop = {tstop_us}
 .csparam ramp = {ramp_us}
 
@@ -72,13 +72,17 @@ R17 drive17 ctl17 1k
 R18 drive18 ctl18 1k
 R19 drive19 ctl19 1k
 
-* KLU solves this size of matrix faster than the default solver, and only .noise needs the latter.
 * The transient runs at ngspice's default reltol of 1e-3, not the DC decks' 1e-4. At typ it gave the
 * same vref (600.476 mV), start-up (362.509 us), supply current (116.414 uA) and chosen pair as 1e-4,
 * in 1,036 s of CPU time instead of 1,994 s (schematic, this deck against the sign-off run of
 * 3bdc10b). Each point still needs Newton's method to 1e-3 of its largest voltage, and the choice
 * bench compares the transient's forced-pair vref with the DC die's to 0.1 mV.
-.option method=gear reltol=1e-3 klu
+* Typical choice dies 1 and 2 stopped at 5.96 and 1.87 us with a timestep too small in the npn13G2
+* array, with KLU and ngspice's tolerances. The default solver with a 10 uV vntol and a 10 pA abstol
+* carried both past 45 us (140 s each). KLU needed 100 GOhm from every node to ground as well, and
+* that shunt moved the forced pair's vref by 2.1 mV, since each of the 2,304 units carries only 1 to
+* 11 nA.
+.option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5
 .save v(vref) v(vdd) v(xpiesel.vbg) v(ready) v(survivor0) v(survivor1) v(survivor2) v(ctl16)
 + v(core_ok_lv) v(cmp) i(vsupply) i(vlogic) v(ctl18)
 

@@ -46,7 +46,7 @@ NO_OPTRAN = "optran 1 1 1 0 1u 0"
 # and counts as failed.
 MAX_STEPPED = 3
 # Transient lengths of a choice die: the normal power-up, and the slow ramp with its early reset
-TRANSIENTS = {"normal": (10, 20, 340), "slow_ramp": (1000, 5, 1150)}
+TRANSIENTS = {"normal": (10, 20, 370), "slow_ramp": (1000, 5, 1150)}
 
 
 class DieError(Exception):

@@ -195,17 +195,26 @@ def core_states(folder):
     supply = float(np.max(vg + vsg))
 
     # Scale the tap current by its value where vbg is 600 mV in the closed loop
+    # The sweep must pass three times the design current, or reach the supply's headroom, where the
+    # current rises by less than 5% over its last 0.1 V
     pct = 100.0 * tap / design_tap
     if pct.max() < 300.0:
-        raise BenchError(f"the sweep ends at {pct.max():.0f}% of the design current, short of 300%")
+        tail = pct[vsg >= vsg[-1] - 0.1]
+        if tail[-1] - tail[0] > 0.05 * tail[-1]:
+            raise BenchError(f"the sweep ends at {pct.max():.0f}% of the design current, short of 300%, "
+                             "and the current still rises")
+        print(f"the current levels off at {pct.max():.0f}% of the design current, the supply's headroom")
 
     # Find the start-up's release, above which it stays off
+    # A start-up that is off over the whole sweep releases below its lowest current
     on = np.nonzero(cn > supply / 2)[0]
-    if on.size == 0:
-        raise BenchError("the start-up is never on")
-    if on[-1] == pct.size - 1:
+    if on.size and on[-1] == pct.size - 1:
         raise BenchError("the start-up is still on at the end of the sweep")
-    release = float(pct[on[-1] + 1])
+    if on.size:
+        release = float(pct[on[-1] + 1])
+    else:
+        release = float(pct[0])
+        print(f"the start-up is off over the whole sweep, so it releases below {release:.1f}% of the design current")
 
     # The loop returns into vg whatever the holding source must take out
     returned = -i_drive

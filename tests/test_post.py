@@ -294,11 +294,12 @@ def states_current(vsg):
     return DESIGN * (np.clip(vsg - 0.8, 0.0, None) / 0.33) ** 2
 
 
-def write_core_states(wrdata, returned, release=75.0, top=1.9, start=1.13):
+def write_core_states(wrdata, returned, release=75.0, top=1.9, start=1.13, current=None):
     """Both sweeps of core_states for a returned current given as a function of % of the design current."""
+    current = current or states_current
     for name, vsg in (("core_states_fine.txt", np.arange(1.03, start + 0.1 + 1e-9, 0.002)),
                       ("core_states_coarse.txt", np.arange(start + 0.11, top + 1e-9, 0.01))):
-        branch = states_current(vsg)
+        branch = current(vsg)
         pct = 100.0 * branch / DESIGN
         loop = returned(pct)
         cn = np.where(pct < release, STATES_SUPPLY, 0.0)
@@ -366,10 +367,29 @@ def test_core_states_ignores_a_state_below_the_release(tmp_path, wrdata):
     assert figures["state_pct"] == pytest.approx(100.0, abs=0.5)
 
 
+def test_core_states_start_up_off_over_the_sweep(tmp_path, wrdata, capsys):
+    # The start-up lets go below the sweep's lowest current, so every crossing lies above it
+    write_core_states(wrdata, lambda pct: 1e-7 * (pct - 100.0), release=0.0)
+    figures = core_states(tmp_path)
+    assert figures["stable_states"] == 1
+    assert figures["release_pct"] == pytest.approx(100.0 * states_current(1.03) / DESIGN)
+    assert "off over the whole sweep" in capsys.readouterr().out
+
+
 def test_core_states_short_sweep_raises(tmp_path, wrdata):
     write_core_states(wrdata, lambda pct: 1e-7 * (pct - 100.0), top=1.3)
     with pytest.raises(BenchError, match="short of 300%"):
         core_states(tmp_path)
+
+
+def test_core_states_current_levelling_off_short_of_300_pct_passes(tmp_path, wrdata, capsys):
+    # At the lowest supply the mirror runs out of headroom near 2.5 times the design current
+    def levelled(vsg):
+        return np.minimum(states_current(vsg), 2.5 * DESIGN)
+
+    write_core_states(wrdata, lambda pct: 1e-7 * (pct - 100.0), current=levelled)
+    assert core_states(tmp_path)["stable_states"] == 1
+    assert "levels off at 250%" in capsys.readouterr().out
 
 
 def test_core_states_start_up_never_releasing_raises(tmp_path, wrdata):

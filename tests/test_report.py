@@ -140,7 +140,7 @@ def test_makefile_sim_runs_one_power_up_and_reports_it():
     printed = subprocess.run(["make", "-n", "-B", "sim", "CORNER=slow"], cwd=ROOT, capture_output=True,
                              text=True, check=True).stdout
     command = next(line for line in printed.splitlines() if "signoff sim" in line)
-    assert "powerup --corner slow --at ramp_us=10 --at rst_us=20 --at tstop_us=340" in command
+    assert "powerup --corner slow --at ramp_us=10 --at rst_us=20 --at tstop_us=370" in command
     assert "python3 -m piesel.report sim build/sim slow" in printed
 
 

@@ -83,33 +83,38 @@ CORES ?= 8
 crossings: $(COSIM)
 	python3 -m piesel.crossings -j $(CORES)
 
-# Draw the core with the kit's cells and PCells
+# Draw the core's three blocks with the kit's cells and PCells
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUT_CONFIG ?= $(CONFIG)
+DRAWN := banba_core candidate_bank error_amp
 
 draw:
-	$(KLAYOUT) -r layout/banba_core.py
+	@for block in $(DRAWN); do $(KLAYOUT) -r layout/$$block.py || exit 1; done
 
-# Extract the core and write the netlist that its configuration simulates
+# Extract each block and write the netlists that their configurations simulate
+# banba_core simulates its own copy of Magic's netlist; the others simulate signoff's.
 extract: draw
 	$(SIGNOFF) extract signoff/banba_core.toml banba_core -D pex=
 	python3 layout/extracted.py build/extracted/banba_core.spice build/layout/banba_core_pex.spice
+	$(SIGNOFF) extract signoff/candidate_bank.toml candidate_bank
+	$(SIGNOFF) extract signoff/error_amp.toml error_amp
 
-# Check the drawn core, then run the reference's tempco bench on its extracted netlist and on the schematic
-# The reference simulates the extracted core only once banba_core has its layout key in LAYOUT_CONFIG.
+# Check each drawn block alone, then run the reference's tempco bench on the extracted blocks and on the
+# schematics. The reference simulates a block's extracted netlist only once LAYOUT_CONFIG gives it its layout key.
 layout: extract
-	$(SIGNOFF) run signoff/banba_core.toml
-	python3 layout/rules.py build/layout/banba_core.gds
-	@grep -q 'layout = "build/layout/banba_core.gds"' $(LAYOUT_CONFIG) || \
-	    echo "make layout: $(LAYOUT_CONFIG) gives banba_core no layout, so both runs below are schematic" >&2
+	@for block in $(DRAWN); do $(SIGNOFF) run signoff/$$block.toml -j $(CORES) || exit 1; done
+	@for block in $(DRAWN); do python3 layout/rules.py build/layout/$$block.gds || exit 1; done
+	@for block in $(DRAWN); do grep -q "layout = \"build/layout/$$block.gds\"" $(LAYOUT_CONFIG) || \
+	    echo "make layout: $(LAYOUT_CONFIG) gives $$block no layout, so the extracted run below simulates its schematic" >&2; done
 	$(SIGNOFF) sim $(LAYOUT_CONFIG) tempco --corner typ -j 1 --out build/layout/extracted
 	$(SIGNOFF) sim $(LAYOUT_CONFIG) tempco --corner typ -j 1 --schematic --out build/layout/schematic
 	@echo "extracted:"; python3 -m piesel.report tempco build/layout/extracted typ
 	@echo "schematic:"; python3 -m piesel.report tempco build/layout/schematic typ
 
-# Draw doc/layout_banba_core.png from the drawn core
+# Draw doc/layout_BLOCK.png of each drawn block
 picture: draw
-	$(KLAYOUT) -r layout/picture.py
+	@for block in $(DRAWN); do LAYOUT_GDS=build/layout/$$block.gds LAYOUT_PNG=doc/layout_$$block.png \
+	    $(KLAYOUT) -r layout/picture.py || exit 1; done
 
 model:
 	@echo "make model: the Verilog-A model is not built yet (listed in signoff/pending)" >&2; exit 1

@@ -28,16 +28,6 @@ XCA{n} da{n} crossed{n} fold_b vss sg13_hv_nmos w=2u l=0.5u
 XCB{n} db{n} crossed{n} fold_a vss sg13_hv_nmos w=2u l=0.5u
 """
 
-LOADS = """\
-* Estimated wire loads
-XCWT tail   vss cparasitic c=120f ; eight sources across the bank
-XCWI in_a   vss cparasitic c=100f ; eight gates, routed from the core
-XCWJ in_b   vss cparasitic c=100f ; as in_a
-XCWA fold_a vss cparasitic c=60f  ; sixteen switch drains
-XCWB fold_b vss cparasitic c=60f  ; as fold_a
-"""
-
-
 def netlist():
     ports = " ".join([f"straight{n}" for n in range(PAIRS)] + [f"crossed{n}" for n in range(PAIRS)])
     parts = ["* candidate bank",
@@ -46,7 +36,7 @@ def netlist():
     for n in range(PAIRS):
         parts.append(f"* Pair {n}")
         parts.append((FIRST if n == 0 else REPEAT).format(n=n))
-    parts.append(LOADS + ".ends candidate_bank")
+    parts.append(".ends candidate_bank")
     return "\n".join(parts) + "\n"
 
 

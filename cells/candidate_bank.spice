@@ -66,10 +66,4 @@ XSB7 db7 straight7 fold_b vss sg13_hv_nmos w=2u l=0.5u
 XCA7 da7 crossed7 fold_b vss sg13_hv_nmos w=2u l=0.5u
 XCB7 db7 crossed7 fold_a vss sg13_hv_nmos w=2u l=0.5u
 
-* Estimated wire loads
-XCWT tail   vss cparasitic c=120f ; eight sources across the bank
-XCWI in_a   vss cparasitic c=100f ; eight gates, routed from the core
-XCWJ in_b   vss cparasitic c=100f ; as in_a
-XCWA fold_a vss cparasitic c=60f  ; sixteen switch drains
-XCWB fold_b vss cparasitic c=60f  ; as fold_a
 .ends candidate_bank

@@ -67,8 +67,4 @@ XSL  eaout contest vg  vdd sg13_hv_pmos w=2u l=0.5u ; opens the loop during a co
 XSLN eaout cn    vg  vss sg13_hv_nmos w=2u l=0.5u
 XSR  eaout rn   vmid vdd sg13_hv_pmos w=1u l=0.5u ; holds eaout at vmid
 
-* Estimated wire loads
-XCWE eaout vss cparasitic c=40f ; to the comparator and the loop switch
-XCWF vcn   vss cparasitic c=20f
-XCWV vmid  vss cparasitic c=30f ; to the comparator
 .ends error_amp

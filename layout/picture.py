@@ -21,5 +21,9 @@ view.set_config("background-color", "#ffffff")
 for layer in view.each_layer():
     layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
 view.zoom_fit()
-view.save_image(PNG, 800, 820)
+
+# Keep the picture 800 pixels wide and as tall as the block's shape needs
+box = view.active_cellview().cell.dbbox()
+height = max(200, round(800 * box.height() / box.width()) + 60)
+view.save_image(PNG, 800, height)
 print(f"picture: {PNG}, {os.path.getsize(PNG) // 1024} kB")

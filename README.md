@@ -38,10 +38,10 @@ runs inside the benches through d_cosim and Verilator.
 ## Results
 
 Every figure below is from the schematic: transistors with estimated junction areas and wire
-loads, nominal devices unless said. No block is drawn yet, so nothing is extracted. Each figure
-is from the sign-off run of `.ci/run` on a clean clone of commit 06dcd9f (`signoff run
-signoff/piesel.toml`, its run folders under build/signoff/piesel/spec/BENCH/CORNER), unless the
-row names another run.
+loads, nominal devices unless said. No block was drawn at that run, and the drawn blocks'
+extracted figures are under Layout. Each figure is from the sign-off run of `.ci/run` on a clean
+clone of commit 06dcd9f (`signoff run signoff/piesel.toml`, its run folders under
+build/signoff/piesel/spec/BENCH/CORNER), unless the row names another run.
 
 | Row (specification) | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -109,20 +109,35 @@ Run times, from the sign-off run of 06dcd9f on this machine's 8 cores, with eigh
 
 ## Layout
 
-The Banba core is drawn by layout/banba_core.py, a klayout.db script that places the kit's
-npn13G2 cell and its rppd, pmosHV and ntap1 PCells one at a time and draws every route itself.
-error_amp and candidate_bank are not drawn yet. You need KLayout with the kit's technology
-(`KLAYOUT_PATH`, which the Makefile sets from `$PDK_ROOT`), and KLayout's Python module (klayout)
-for the rule script and its tests.
+The drawn core is three blocks, each drawn by a klayout.db script in layout/ that places the
+kit's cells and PCells one at a time and draws every route itself. layout/banba_core.py places
+the kit's npn13G2 cell and its rppd, pmosHV and ntap1 PCells. layout/candidate_bank.py and
+layout/error_amp.py share the helpers of layout/drawing.py: rows of pmosHV and nmosHV fingers
+(ng = 1), each group of fingers between two horizontal ntap1 or ptap1 strips that tie its well or
+the substrate, banks of unit rppd strips in series, and the routes. Every pin is brought up or
+down on a Metal2 stub to its net's Metal3 track beside the row, and every track runs to its net's
+Metal4 spine at the left edge, where the ports are labelled. You need KLayout with the kit's
+technology (`KLAYOUT_PATH`, which the Makefile sets from `$PDK_ROOT`), and KLayout's Python
+module (klayout) for the rule script and its tests.
 
-- `make draw` writes build/layout/banba_core.gds.
-- `make extract` draws it, extracts it (`signoff extract`, about 2 minutes, the quick LVS loop)
-  and writes build/layout/banba_core_pex.spice, the netlist that the core's configuration
-  simulates.
-- `make layout` extracts it, signs it off alone (`signoff run signoff/banba_core.toml`), runs the
-  project's own rule script layout/rules.py, and runs the reference's tempco bench at typ on the
-  extracted core and on the schematic, printing vbg at 27 °C and the tempco of each.
-- `make picture` redraws doc/layout_banba_core.png.
+- `make draw` writes build/layout/banba_core.gds, candidate_bank.gds and error_amp.gds.
+- `make extract` draws them and extracts each (`signoff extract`, the quick LVS loop). It writes
+  build/layout/banba_core_pex.spice, the netlist that the core's configuration simulates, and
+  build/extracted/candidate_bank.spice and error_amp.spice, which their configurations simulate
+  as signoff writes them.
+- `make layout` extracts them, signs each off alone (`signoff run signoff/BLOCK.toml`), runs the
+  project's own rule script layout/rules.py on each, and runs the reference's tempco bench at
+  typ on the extracted blocks and on the schematics, printing vbg at 27 °C and the tempco of
+  each. The reference simulates a block's extracted netlist only where `LAYOUT_CONFIG` gives it
+  its layout key, and the target says which blocks it leaves schematic.
+- `make picture` redraws doc/layout_banba_core.png, doc/layout_candidate_bank.png and
+  doc/layout_error_amp.png.
+
+The candidate bank and the error amplifier have lost their estimated wire loads, as the core
+has, so the schematic runs of signoff/piesel.toml simulate all three without them until the
+reference takes their layout keys.
+
+### Banba core
 
 ![Banba core layout](doc/layout_banba_core.png)
 
@@ -166,14 +181,123 @@ from core_support's own diode pair on an ideal sink. Its extracted figures are f
 `signoff run signoff/banba_core.toml` on this branch, and the schematic ones from `signoff sim
 signoff/banba_core.toml core_alone --schematic` at each corner.
 
-| Whole reference, typ, tempco bench | vbg at 27 °C | VREF −40 to 105 °C | Tempco |
-|---|---|---|---|
-| Extracted core | 600.26 mV | 598.92 to 600.82 mV | 21.9 ppm/°C |
-| Schematic | 600.48 mV | 599.45 to 600.78 mV | 15.2 ppm/°C |
+### Candidate bank
 
-These two rows come from a copy of signoff/piesel.toml that gives banba_core its layout and
-extracted netlist, with the tempco deck's probes of the mirror's currents replaced by vbg, because
-the extracted netlist renumbers the core's devices. Every other block is its schematic.
+![Candidate bank layout](doc/layout_candidate_bank.png)
+
+The 128 fingers of the eight pairs (w = 12 um, l = 1.5 um, eight a side) form one row in one
+NWell on tail, with a dummy at each end. Each pair's sixteen fingers run A B B A A B B A A B B A
+A B B A, so both devices of a pair share one centroid, and the pairs stand side by side. The 32
+drain switches stand in a row below, pads up, each under the gate of one of its pair's fingers,
+and share the pairs' track zone: tail, the pair's own da and db tracks, fold_a, fold_b and vss.
+The sixteen switch lines come out below. vdd is a port of the bank that no device uses, and it
+is a labelled spine of its own.
+
+| Check (`signoff run signoff/candidate_bank.toml -j 2`) | Result | Time |
+|---|---|---|
+| Size | 493.2 um by 65.4 um, candidate_bank.area_um2 = 32252 | |
+| DRC, the kit's decks | 0 errors | 12 s |
+| LVS | match | 6 s |
+| Extraction (capacitance) | done | 6 s |
+| bank_gm_id, extracted, typ | 19.31 /V (at least 18) | 9 s |
+| The whole run | SIGNOFF PASS | 12 s |
+| layout/rules.py | 0 violations of LU.b and the wide-metal rules | 1 s |
+
+The bank_alone bench runs the bank on an ideal 6 uA tail with its inputs at a scaled copy of the
+core's va and its folds held at 0.4 V. It switches each pair in straight, then crossed, and
+prints each pair's gm/Id at 3 uA a side and whether the crossed switches reverse the
+transconductance within 1% (crossed_ok). The row holds the smallest gm/Id of the eight pairs to
+18/V at typ only, because gm/Id in weak inversion falls as 1/T.
+
+| bank_alone | typ | slow | fast |
+|---|---|---|---|
+| gm_id_min, extracted and schematic (/V) | 19.31 | 23.38 | 15.80 |
+| crossed_ok, extracted and schematic | 1 | 1 | 1 |
+
+### Error amplifier
+
+![Error amplifier layout](doc/layout_error_amp.png)
+
+The load resistors XRLA and XRLB are the top bank (96 strips, w = 2 um), above the PMOS rows:
+the loads XLA and XLB as D A B B A A B B A D fingers (w = 10 um, l = 20 um) with the vmid replica
+XPV and the bias mirror beside them, then the load cascodes XQA and XQB as A B B A, each in a
+well of its own on its source, with the PMOS switches and inverters beside them. Below are the
+NMOS rows: the folding cascodes XKA and XKB as D A B B A D with the NMOS switches and inverters,
+the folding sinks XSA and XSB in two rows of sixteen fingers (w = 10 um, l = 25 um) in common
+centroid, A B B A on the first row and B A A B on the second, and the sink replica XNR with the
+vmid sink XNV interleaved and the cascode diode XNC beside them. The sink resistors XRSA and XRSB
+(60 strips, w = 4 um) and the small resistors XRR, XRV, XRC and XRQ (116 strips, w = 1 um) are
+the two banks at the bottom. Two resistors of one size are interleaved A B B A, the four small
+ones evenly, and every bank has a dummy strip at each end.
+
+Every strip is l = 19.23 um, and every schematic length is a whole number of strips within
+0.1%, so no value needs to change for LVS.
+
+| Resistor | Schematic l | Strips | Drawn l | Drawn against schematic |
+|---|---|---|---|---|
+| XRLA, XRLB | 923 um (w = 2 um) | 48 | 923.04 um | +0.00% |
+| XRSA, XRSB | 577 um (w = 4 um) | 30 | 576.90 um | −0.02% |
+| XRR, XRV | 577 um (w = 1 um) | 30 | 576.90 um | −0.02% |
+| XRC | 846 um (w = 1 um) | 44 | 846.12 um | +0.01% |
+| XRQ | 231 um (w = 1 um) | 12 | 230.76 um | −0.10% |
+
+Each strip keeps its own two heads, so a chain of strips reads 1.2 to 1.4% above the schematic's
+single resistor of the same length (an operating point of each chain against that resistor, the
+kit's typical rppd model: XRQ +1.19%, XRSA +1.34%, XRR +1.35%, XRLA +1.38%, XRC +1.40%). The
+ratios hold, but every drop in the amplifier grows by about 1.35%. To simulate what is drawn, the
+schematic should write each resistor as its strips in series.
+
+| Check (`signoff run signoff/error_amp.toml -j 2`) | Result | Time |
+|---|---|---|
+| Size | 581.0 um by 344.3 um, error_amp.area_um2 = 2.0003e5 | |
+| DRC, the kit's decks | 0 errors | 19 s |
+| LVS | match | 4 s |
+| Extraction (capacitance) | done | 4 s |
+| amp_gain, extracted: typ, slow, fast | 104.00, 111.21, 89.67 dB (at least 80) | 251 s |
+| The whole run | SIGNOFF PASS | 4 min 12 s |
+| layout/rules.py | 0 violations of LU.b and the wide-metal rules | 1 s |
+
+The amp_alone bench runs the amplifier with a pair of the candidates' size in the deck, ib from
+an ideal sink, va from a scaled copy of the core's 1x node and eaout held at the gate of a copy of
+the core mirror, every bias k times its design value. It sweeps k from 1 up to 3 and down to 0.2
+(doc/failures/extracted-amp-sweep.rst) and prints the transconductance at the design current,
+the smallest transconductance over k times the design value's (gm_ratio_min) and the DC gain at
+the design current, from the output conductance with eaout moved 10 mV each way. The row holds
+the gain to 80 dB, which keeps a 0.3 V move of vg under 0.03 mV at the input.
+
+| amp_alone | typ | slow | fast |
+|---|---|---|---|
+| gain_db, extracted | 104.00 | 111.21 | 89.67 |
+| gain_db, schematic | 104.26 | 111.20 | 89.61 |
+| amp_gm_us, extracted and schematic | 57.54 | 69.56 | 47.15 |
+| gm_ratio_min, extracted | 0.757 | 0.689 | 0.767 |
+| gm_ratio_min, schematic | 0.757 | 0.703 | 0.768 |
+
+gm_ratio_min at slow is below the 0.75 that doc/failures/ea-current-range.rst gives for every
+corner, on the schematic as well (benches/amp_range.sp gives 0.7027 at slow on this commit). It
+is set at three times the current, where the sinks keep 0.10 V of saturation margin, and the
+strips' heads take more of it.
+
+The extracted figures are from the sign-off runs named in each table, the bank's at slow and fast
+from `signoff sim signoff/candidate_bank.toml bank_alone --corner typ,slow,fast -j 1`, and the
+schematic ones from the same command for each block with `--schematic`.
+
+### Whole reference on the extracted blocks
+
+| Whole reference, typ, tempco bench | vbg at 27 °C | VREF −40 to 105 °C | Tempco | Time |
+|---|---|---|---|---|
+| Extracted banba_core, candidate_bank and error_amp | 600.24 mV | 598.87 to 600.81 mV | 22.3 ppm/°C | 10 min 54 s |
+| Extracted candidate_bank and error_amp, schematic core | 600.45 mV | 599.40 to 600.76 mV | 15.6 ppm/°C | 3 min 15 s |
+| Schematic | 600.45 mV | 599.40 to 600.76 mV | 15.6 ppm/°C | 2 min 25 s |
+
+These rows come from copies of signoff/piesel.toml that give the blocks named their layout keys
+(banba_core also its extracted netlist) and set `itl1=500` beside the project's options
+(doc/failures/extracted-core-operating-point.rst), with the tempco deck's probes of the core
+mirror's currents replaced by vbg, because the extracted netlist renumbers the core's devices.
+Every other block is its schematic. Each row is one `signoff sim CONFIG tempco --corner typ -j 1`,
+the last with `--schematic`. The amplifier and the bank move nothing at DC that the tempco
+bench can see, and the 6.7 ppm/°C between the first row and the others is the core's R1/R0,
+0.55% low in the layout.
 
 ## Ports
 
@@ -223,7 +347,7 @@ whole reference at transistor level and prints VREF, the chosen pair and the sta
 signoff's `--seed 7`, with the first pair forced and after selection. `make variance` splits the
 VREF error and the input offset of seeded dies by device group (doc/variance.rst), and
 `make nodesets` writes the benches' nodesets from a load sweep at each corner. `make layout` draws and
-checks the Banba core (see Layout). `make model`, `make yield` and `make datasheet` are not built
+checks the core's three drawn blocks (see Layout). `make model`, `make yield` and `make datasheet` are not built
 yet and stop with a message.
 
 ## Sign-off

@@ -9,7 +9,7 @@ CORNER ?= typ
 SEED ?=
 COSIM := build/cosim/survivor_cosim.so
 
-.PHONY: all cosim sim mc test pytest signoff nodesets variance crossings draw extract layout picture model yield datasheet clean
+.PHONY: all cosim sim mc test pytest signoff blocks nodesets variance crossings draw extract layout picture model yield datasheet clean
 
 all: cosim
 
@@ -46,16 +46,30 @@ mc:
 	    -j 2 --out build/mc || true
 	@python3 -m piesel.report mc build/mc $(CORNER)
 
-# Every test, then the sign-off
+# Every test, then the sign-off of the reference with the drawn blocks' own sign-offs beside it
 test: pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
 
+# The blocks' sign-offs take one core beside the reference's run. The reference's last line is
+# printed again at the end, since only that verdict signs the reference off.
 signoff: $(COSIM)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	@mkdir -p build
+	@rm -f build/blocks.status
+	@( $(MAKE) --no-print-directory blocks > build/blocks.log 2>&1; echo $$? > build/blocks.status ) & \
+	status=0; $(SIGNOFF) run $(CONFIG) | tee build/signoff.log || status=$$?; wait; \
+	echo "drawn blocks (build/blocks.log):"; cat build/blocks.log; \
+	blocks=$$(cat build/blocks.status 2>/dev/null || echo 1); \
+	echo "reference: $$(tail -n 1 build/signoff.log)"; \
+	test $$status -eq 0 -a $$blocks -eq 0
+
+# Draw, extract and sign off each drawn block alone, then run the project's own rule script on it
+blocks: extract
+	@for block in $(DRAWN); do $(SIGNOFF) run signoff/$$block.toml -j 1 || exit 1; done
+	@for block in $(DRAWN); do python3 layout/rules.py build/layout/$$block.gds || exit 1; done
 
 # Write the benches' nodesets from a power-up of the whole reference at each corner, at no load and 2 mA
 NODES := build/nodes/spec/nodes

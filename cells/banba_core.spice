@@ -11,14 +11,14 @@ XCB  vb  vcas mb  mb  sg13_hv_pmos w=20u l=2u ng=2  ; as XCA
 XCO  vbg vcas mo  mo  sg13_hv_pmos w=20u l=2u ng=2  ; as XCA
 
 * CTAT resistors R1, 172 kOhm
-XR1A va vss vss rppd w=2u l=1327u b=0 ; VBE / R1 is 53% of the branch current at 27 C
-XR1B vb vss vss rppd w=2u l=1327u b=0 ; as XR1A
+XR1A va vss vss rppd w=2u l=1330.56u b=0 ; VBE / R1 is 53% of the branch current at 27 C, drawn as 99 strips of 13.44 um
+XR1B vb vss vss rppd w=2u l=1330.56u b=0 ; as XR1A
 
-* PTAT resistor R0, 19.3 kOhm
-XR0  vb vq  vss rppd w=2u l=147.8u b=0 ; VT ln 8 / R0, R1/R0 = 9.0 centres the curve with the 8x leakage
+* PTAT resistor R0, 19.1 kOhm
+XR0  vb vq  vss rppd w=2u l=147.84u b=0 ; VT ln 8 / R0, R1/R0 = 9.0 centres the curve with the 8x leakage, 11 strips
 
-* Output resistor R3, 99.2 kOhm
-XR3  vbg vss vss rppd w=2u l=766u b=0 ; 600 mV at 6.04 uA
+* Output resistor R3, 99.0 kOhm
+XR3  vbg vss vss rppd w=2u l=766.08u b=0 ; 600 mV at 6.04 uA, 57 strips
 
 * Diodes, 256 and 2048 unit npn13G2
 X1X  va va vss npn_block256

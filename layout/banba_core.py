@@ -13,10 +13,11 @@ GROUP = 3
 NPN_PITCH = (6.7, 7.11)
 
 # Unit rppd strips, each resistor an integer number of strips in series
+# The counts hold R1/R0 at 9 and R3/R0 at 57/11, and the strip length sets R3 near 766 um.
 STRIP_W = 2.0
-STRIP_L = 21.34
+STRIP_L = 13.44
 STRIP_PITCH = 2.6
-STRIPS = {"R0": 7, "R1A": 62, "R1B": 62, "R3": 36}
+STRIPS = {"R0": 11, "R1A": 99, "R1B": 99, "R3": 57}
 STRIP_NETS = {"R0": ("vb", "vq"), "R1A": ("va", "vss"), "R1B": ("vb", "vss"), "R3": ("vbg", "vss")}
 
 # Mirror and cascode fingers, A B O the three branches and D a dummy
@@ -32,8 +33,7 @@ STUB_W = 0.5
 SPINE_W = 1.5
 NETS = ["vss", "vq", "va", "vb", "vbg", "vdd", "vg", "vcas", "ma", "mb", "mo"]
 PORTS = ["vdd", "vss", "va", "vb", "vg", "vcas", "vbg"]
-BANK_Y = -46.0
-MIRROR_Y = -81.0
+BANK_LIMIT = -8.0
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
           "salblock": (28, 0), "extblock": (111, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
@@ -61,11 +61,15 @@ def place(cell, trans):
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
 
-def tap(net, x, y_pad, y_track):
-    """An M2 stub from a Metal1 pad up or down to the net's Metal3 track."""
+def stub(x, y_pad, y_track):
     via("via1", "m1", "m2", x, y_pad)
     rect("m2", x - STUB_W / 2, y_pad, x + STUB_W / 2, y_track)
     via("via2", "m2", "m3", x, y_track)
+
+
+def tap(net, x, y_pad, y_track):
+    """An M2 stub from a Metal1 pad up or down to the net's Metal3 track."""
+    stub(x, y_pad, y_track)
     tracks.setdefault((net, round(y_track, 3)), []).append(x)
 
 
@@ -118,30 +122,80 @@ rect("m2", -3.0, bus_y - 0.5, (side - 1) * pitch_x + 0.925, bus_y + 0.5)
 via("via2", "m2", "m3", -2.5, bus_y)
 tracks.setdefault(("vss", bus_y), []).append(-2.5)
 
-# Interleave the resistor strips, a dummy at each end
-order = sorted(((index + 0.5) / count, name, index) for name, count in STRIPS.items() for index in range(count))
-bank = [("D", 0)] + [(name, index) for _, name, index in order] + [("D", 0)]
-rows = {name: n for n, name in enumerate([*STRIPS, "va", "vb", "vq", "vbg", "vss"])}
+# Split each resistor over two banks joined at a middle net, the upper bank taking the odd strip
+# The lower bank runs in reverse, so each resistor's centroid stays near the middle of both.
 strip = pcell("rppd", w=STRIP_W, l=STRIP_L, b="0")
-bank_top = BANK_Y + STRIP_L
-for n, (name, index) in enumerate(bank):
-    x = n * STRIP_PITCH
-    place(strip, db.DTrans(x, BANK_Y))
+banks = []
+for upper in (True, False):
+    counts = {name: (count + upper) // 2 for name, count in STRIPS.items()}
+    ends = {name: (first, f"{name}_mid") if upper else (f"{name}_mid", last)
+            for name, (first, last) in STRIP_NETS.items()}
+    order = sorted(((index + 0.5) / count, name, index) for name, count in counts.items() for index in range(count))
+    strips = [(name, index) for _, name, index in order]
+    banks.append((counts, ends, strips if upper else strips[::-1]))
+widest = max(len(strips) for _, _, strips in banks) + 2
+
+
+def chain(index, count, first, last):
+    """The top and bottom connections of strip index: a net, or the link (k, k + 1) as k."""
+    top_end = index - index % 2 if index % 2 or index + 1 < count else last
+    if index == 0:
+        bottom_end = first
+    elif index % 2 == 0:
+        bottom_end = index - 1
+    else:
+        bottom_end = index if index + 1 < count else last
+    return top_end, bottom_end
+
+
+limit = BANK_LIMIT
+strip_count = 0
+for counts, ends, strips in banks:
+    x0 = (widest - len(strips) - 2) / 2 * STRIP_PITCH
+    placed = [("D", 0)] + strips + [("D", 0)]
+    strip_count += len(placed)
+
+    # Work out each pad's net or link, and give every net and resistor a track level on each side
+    pins = []
+    levels = {1: [], -1: []}
+    for n, (name, index) in enumerate(placed):
+        first, last = ends.get(name, ("vss", "vss"))
+        top_end, bottom_end = chain(index, counts.get(name, 1), first, last)
+        for end, direction in ((top_end, 1), (bottom_end, -1)):
+            key = name if isinstance(end, int) else end
+            if key not in levels[direction]:
+                levels[direction].append(key)
+            pins.append((x0 + n * STRIP_PITCH + STRIP_W / 2, direction, name, end, key))
+    for direction in levels:
+        levels[direction].sort(key=lambda key: (key not in STRIPS, key))
+    strip_top = limit - 2.0 - TRACK_PITCH * (len(levels[1]) - 1)
+    strip_bottom = strip_top - STRIP_L
+    limit = strip_bottom - 2.0 - TRACK_PITCH * (len(levels[-1]) - 1) - TRACK_PITCH
+
+    # Place the strips, a dummy at each end
+    for n in range(len(placed)):
+        place(strip, db.DTrans(x0 + n * STRIP_PITCH, strip_bottom))
 
     # Link strip k to strip k + 1 at the top for even k, at the bottom for odd k
-    count, (first, last) = STRIPS.get(name, 1), STRIP_NETS.get(name, ("vss", "vss"))
-    link = f"{name}_link"
-    top_net = link if index % 2 or index + 1 < count else last
-    bottom_net = first if index == 0 else link if index % 2 == 0 or index + 1 < count else last
-    for net, pad_y, direction in ((top_net, bank_top + 0.28, 1), (bottom_net, BANK_Y - 0.28, -1)):
-        track_y = pad_y + direction * (1.72 + TRACK_PITCH * rows[name if net == link else net])
-        tap(f"{link}_{direction}" if net == link else net, x + STRIP_W / 2, pad_y, track_y)
+    links = {}
+    for x, direction, name, end, key in pins:
+        pad_y = strip_top + 0.28 if direction > 0 else strip_bottom - 0.28
+        track_y = pad_y + direction * (1.72 + TRACK_PITCH * levels[direction].index(key))
+        if isinstance(end, int):
+            stub(x, pad_y, track_y)
+            links.setdefault((name, end), []).append((x, track_y))
+        else:
+            tap(end, x, pad_y, track_y)
+    for (a, y), (b, _) in links.values():
+        rect("m3", min(a, b) - TRACK_W / 2, y - TRACK_W / 2, max(a, b) + TRACK_W / 2, y + TRACK_W / 2)
 
-# Cover the gaps between strips so that implant, salicide block and extraction block stay whole
-right = (len(bank) - 1) * STRIP_PITCH + STRIP_W
-rect("psd", -0.18, BANK_Y - 0.61, right + 0.18, bank_top + 0.61)
-rect("extblock", -0.18, BANK_Y - 0.61, right + 0.18, bank_top + 0.61)
-rect("salblock", -0.2, BANK_Y, right + 0.2, bank_top)
+    # Cover the gaps between strips so that implant, salicide block and extraction block stay whole
+    left, right = x0, x0 + (len(placed) - 1) * STRIP_PITCH + STRIP_W
+    rect("psd", left - 0.18, strip_bottom - 0.61, right + 0.18, strip_top + 0.61)
+    rect("extblock", left - 0.18, strip_bottom - 0.61, right + 0.18, strip_top + 0.61)
+    rect("salblock", left - 0.2, strip_bottom, right + 0.2, strip_top)
+bank_right = (widest - 1) * STRIP_PITCH + STRIP_W
+MIRROR_Y = limit + TRACK_PITCH - 2.7 - 2.5 - MIRROR["w"]
 
 
 def finger(spec, letter, trans):
@@ -204,16 +258,14 @@ cascode_tracks = {net: cascode_y - 1.15 - 1.85 - TRACK_PITCH * n
                   for n, net in enumerate(["ma", "mb", "mo", "va", "vb", "vbg", "vdd"])}
 finger_row(CASCODE, cascode_x, cascode_y, False, cascode_tracks, cascode_y + CASCODE["w"] + 2.5)
 
-# Draw every Metal3 track out to its net's Metal4 spine on the left
+# Draw every Metal3 track out to its net's Metal4 spine, on the left or for a middle net on the right
 spine_x = {net: -10.0 - 3.0 * n for n, net in enumerate(NETS)}
+spine_x.update({f"{name}_mid": bank_right + 4.0 + 3.0 * n for n, name in enumerate(STRIPS)})
 spans = {}
 for (net, y), xs in tracks.items():
-    if "_link_" in net:
-        for a, b in zip(sorted(xs)[0::2], sorted(xs)[1::2]):
-            rect("m3", a - TRACK_W / 2, y - TRACK_W / 2, b + TRACK_W / 2, y + TRACK_W / 2)
-        continue
     x = spine_x[net]
-    rect("m3", x - SPINE_W / 2, y - TRACK_W / 2, max(xs) + TRACK_W / 2, y + TRACK_W / 2)
+    rect("m3", min(x - SPINE_W / 2, min(xs) - TRACK_W / 2), y - TRACK_W / 2,
+         max(x + SPINE_W / 2, max(xs) + TRACK_W / 2), y + TRACK_W / 2)
     via("via3", "m3", "m4", x, y, pad=0.6)
     spans.setdefault(net, []).append(y)
 for net, ys in spans.items():
@@ -225,4 +277,4 @@ for net, ys in spans.items():
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
 box = top.dbbox()
-print(f"banba_core: {box.width():.1f} um by {box.height():.1f} um, {side * side} npn13G2, {len(bank)} strips, written to {OUT}")
+print(f"banba_core: {box.width():.1f} um by {box.height():.1f} um, {side * side} npn13G2, {strip_count} strips, written to {OUT}")

@@ -62,3 +62,18 @@ VREF, taken just before the first contest, read 0.19 mV above the DC value becau
 warms up 4 us before the first contest; it is now taken 6 us before, where the DC and transient
 values of all three dies agree to 0.1 uV. Recomputed from that run's files, the three dies match
 their rule survivors and start up in 362.5 us.
+
+Hot operating points
+--------------------
+With temperature points as operating points (R25), every die at typ and slow needs gmin stepping
+at 92 or 105 °C, and at the fast corner every state of a die needs it (1,000 to 2,300 iterations,
+20 to 55 s, against 15 to 40 iterations and 1 to 3 s elsewhere). Newton's method there stops at
+its iteration limit with every node of the reference unchanged to six digits between the last two
+iterations, except the substrate nodes (s1) of the 1x array's units, which swing between +5.8 nV
+and −0.54 uV from one iteration to the next. The same deck fails the same way in a batch ngspice,
+with KLU or the default solver, at 400 iterations, with gmin at 1e-10, an abstol of 1e-8 or a
+vntol of 1e-5, and with 1 TOhm from every node to ground.
+
+Not fixed yet. A die stops at its fourth state that needs stepping and counts as failed, so a
+fast die costs about 150 s instead of about 1,400 s. A typical die costs about 250 s and a slow
+die about 310 s, of which the stepped hot points take about 75 and 150 s.

@@ -53,13 +53,14 @@ pytest:
 	python3 -m pytest -q tests
 
 # The blocks' sign-offs take one core beside the reference's run. The reference's last line is
-# printed again at the end, since only that verdict signs the reference off.
+# printed again at the end, since only that verdict signs the reference off. The inner make is
+# called by name, not as $(MAKE), so that make -n prints this recipe instead of running it.
 signoff: $(COSIM)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p build
 	@rm -f build/blocks.status
-	@( $(MAKE) --no-print-directory blocks > build/blocks.log 2>&1; echo $$? > build/blocks.status ) & \
+	@( make --no-print-directory blocks > build/blocks.log 2>&1; echo $$? > build/blocks.status ) & \
 	status=0; $(SIGNOFF) run $(CONFIG) | tee build/signoff.log || status=$$?; wait; \
 	echo "drawn blocks (build/blocks.log):"; cat build/blocks.log; \
 	blocks=$$(cat build/blocks.status 2>/dev/null || echo 1); \

@@ -120,14 +120,23 @@ def test_tempco_without_vbg_fails(tmp_path):
 def test_makefile_layout_checks_and_compares_extracted_with_schematic():
     printed = subprocess.run(["make", "-n", "-B", "layout"], cwd=ROOT, capture_output=True, text=True,
                              check=True).stdout
-    assert "klayout -zz -r layout/banba_core.py" in printed
-    assert "signoff run signoff/banba_core.toml" in printed
-    assert "python3 layout/rules.py build/layout/banba_core.gds" in printed
+    assert "for block in banba_core candidate_bank error_amp" in printed
+    assert "klayout -zz -r layout/$block.py" in printed
+    assert "signoff run signoff/$block.toml" in printed
+    assert "python3 layout/rules.py build/layout/$block.gds" in printed
     sims = [line for line in printed.splitlines() if "signoff sim" in line]
     assert len(sims) == 2 and all("tempco --corner typ" in line for line in sims)
     assert "--schematic" in sims[1] and "--schematic" not in sims[0]
     assert "piesel.report tempco build/layout/extracted typ" in printed
     assert "piesel.report tempco build/layout/schematic typ" in printed
+
+
+def test_makefile_signs_off_the_drawn_blocks_beside_the_reference():
+    printed = subprocess.run(["make", "-n", "-B", "signoff"], cwd=ROOT, capture_output=True, text=True,
+                             check=True).stdout
+    assert "blocks > build/blocks.log" in printed
+    assert "signoff run signoff/piesel.toml | tee build/signoff.log" in printed
+    assert "tail -n 1 build/signoff.log" in printed
 
 
 def test_main_exit_codes(tmp_path, capsys):

@@ -72,7 +72,8 @@ blocks: extract
 	@for block in $(DRAWN); do $(SIGNOFF) run signoff/$$block.toml -j 1 || exit 1; done
 	@for block in $(DRAWN); do python3 layout/rules.py build/layout/$$block.gds || exit 1; done
 
-# Write the benches' nodesets from a power-up of the whole reference at each corner, at no load and 2 mA
+# Write the benches' nodesets from a load sweep of the whole reference at each corner. Each sweep
+# starts from the present nodesets, so a corner that no longer converges needs its set first.
 NODES := build/nodes/spec/nodes
 nodesets:
 	mkdir -p build

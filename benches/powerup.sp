@@ -77,12 +77,14 @@ R19 drive19 ctl19 1k
 * in 1,036 s of CPU time instead of 1,994 s (schematic, this deck against the sign-off run of
 * 3bdc10b). Each point still needs Newton's method to 1e-3 of its largest voltage, and the choice
 * bench compares the transient's forced-pair vref with the DC die's to 0.1 mV.
-* Typical choice dies 1 and 2 stopped at 5.96 and 1.87 us with a timestep too small in the npn13G2
-* array, with KLU and ngspice's tolerances. The default solver with a 10 uV vntol and a 10 pA abstol
-* carried both past 45 us (140 s each). KLU needed 100 GOhm from every node to ground as well, and
-* that shunt moved the forced pair's vref by 2.1 mV, since each of the 2,304 units carries only 1 to
-* 11 nA.
-.option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5
+* With ngspice's tolerances the transient stopped with a timestep too small in the npn13G2 array
+* on some dies: typical choice dies 1 and 2 at 5.96 and 1.87 us with KLU, slow choice die 2 and the
+* slow corner's nominal power-up at 7.2 and 10.3 us with the default solver. A 10 uV vntol, a
+* 10 pA abstol and 10 TOhm from every node to ground carried every one of them past that point with
+* KLU. The shunt matters, since each of the 2,304 units carries only 1 to 11 nA: 100 GOhm moved the
+* forced pair's vref by 2.1 mV, so 10 TOhm should move it by about 20 uV, and the choice bench holds
+* the transient's forced-pair vref to the DC die's within 0.1 mV.
+.option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 rshunt=1e13 klu
 .save v(vref) v(vdd) v(xpiesel.vbg) v(ready) v(survivor0) v(survivor1) v(survivor2) v(ctl16)
 + v(core_ok_lv) v(cmp) i(vsupply) i(vlogic) v(ctl18)
 

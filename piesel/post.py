@@ -78,11 +78,14 @@ def core_start(folder):
     settle = settle_us(t, vbg, t0=ramp_end, band=0.01, window=20e-6)
 
     # Read the tap's current where the start-up lets go for good
-    release = last_fall(t, gate, supply / 2)
+    # The gate is taken against the supply of the moment: on a 1 ms ramp it falls while the supply
+    # is still far below its final value.
+    share = gate / np.maximum(vdd, 1e-3)
+    if share[-1] > 0.5:
+        raise BenchError("the start-up is still on at the end")
+    release = last_fall(t, share, 0.5)
     if release is None:
         raise BenchError("the start-up never lets go")
-    if gate[-1] > supply / 2:
-        raise BenchError("the start-up is still on at the end")
     final = tap[t >= t[-1] - 20e-6].mean()
     if final <= 0:
         raise BenchError("the core carries no current at the end")

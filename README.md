@@ -107,6 +107,28 @@ Run times, from the sign-off run of 06dcd9f on this machine's 8 cores, with eigh
   user CPU time (`time .ci/run`), from 10:18 to 12:06; its last line was SIGNOFF OPEN. CI allows
   120 minutes; doc/failures/signoff-run-time.rst tells where the earlier 149.6 minutes went.
 
+## Variance
+
+`make variance` splits the VREF error of seeded dies by device group, each group's mismatch on
+alone (doc/variance.rst). At typ and 27 °C, 16 dies, schematic, on commit ad70bdb, with pair 0
+forced:
+
+| Group | σ of VREF error | σ of va − vb | Budget σ |
+|---|---|---|---|
+| npn13G2 array | 0.158% | 0 | 0.23% (at 105 °C) |
+| Core resistors | 0.057% | 0 | 0.06% |
+| Core mirror | 0.088% | 0 | 0.08% |
+| Candidates, pair 0 forced | 0.431% | 0.408 mV | 0.56% before selection |
+| Rest of the error amplifier | 0.061% | 0.058 mV | 0.08% (0.08 mV) |
+| Output buffer | 0.080% | 0 | 0.05% |
+| Core support | 0.000% | 0 | |
+| Whole die | 0.543% | 0.445 mV | |
+
+In the amplifier's block run (benches/amp_offset.sp, seeds 1 to 50 at typ, 400 pairs, commit
+ad70bdb, schematic) a candidate pair has an offset σ of 0.567 mV against the budget's 0.53 mV, and
+the rest of the amplifier 0.046 mV against its 0.08 mV line. Selection then takes the candidates' share down to the
+survivor's, which the mismatch set reports as survivor_offset_mv.
+
 ## Layout
 
 The drawn core is three blocks, each drawn by a klayout.db script in layout/ that places the
@@ -125,6 +147,8 @@ module (klayout) for the rule script and its tests.
   build/layout/banba_core_pex.spice, the netlist that the core's configuration simulates, and
   build/extracted/candidate_bank.spice and error_amp.spice, which their configurations simulate
   as signoff writes them.
+- `make blocks` extracts them, signs each off alone and runs the rule script on each. `make test`
+  runs it on one core beside the reference's sign-off and prints its log at the end.
 - `make layout` extracts them, signs each off alone (`signoff run signoff/BLOCK.toml`), runs the
   project's own rule script layout/rules.py on each, and runs the reference's tempco bench at
   typ on the extracted blocks and on the schematics, printing vbg at 27 °C and the tempco of
@@ -145,35 +169,44 @@ The 2,304 npn13G2 units and a ring of 196 shorted dummies form a 50 by 50 array 
 7.11 um. Each group of three by three has its 1x unit (va) at the centre and eight 8x units (vq)
 around it. The emitters go to vss by column on Metal2, and each unit's collector and base are
 strapped on Metal1 and brought to its row's Metal3 track. Each unit's substrate ring is contacted
-and tied to its emitter strip. Below the array, R0, R1A, R1B and R3 are 167 rppd strips of one
-size (w = 2 um, l = 21.34 um), interleaved evenly with a dummy at each end and linked in series on
-Metal3. The mirror is two rows and the cascodes one row of D A B O O B A D fingers, every cascode
-in a well of its own tied to its source. The ports are labelled on Metal4 spines at the left edge.
+and tied to its emitter strip. Below the array, R0, R1A, R1B and R3 are 266 rppd strips of one
+size (w = 2 um, l = 13.44 um) in two banks of 135 and 131, linked in series on Metal3. Each
+resistor is split over both banks, the upper one taking the odd strip, and its two halves are
+joined by a middle net on a Metal4 spine at the right edge. In each bank the strips are
+interleaved evenly with a dummy at each end, and the lower bank runs in the reverse order, so
+every resistor's centroid lies near the centre of the pair of banks. The mirror is two rows and
+the cascodes one row of D A B O O B A D fingers, every cascode in a well of its own tied to its
+source. The ports are labelled on Metal4 spines at the left edge.
 
-| Resistor | Schematic l | Strips | Drawn l | Drawn against schematic |
-|---|---|---|---|---|
-| R0 | 149 um | 7 | 149.38 um | +0.26% |
-| R1A, R1B | 1327 um | 62 | 1323.08 um | −0.30% |
-| R3 | 769 um | 36 | 768.24 um | −0.10% |
+Every schematic length is exactly its strips, so the counts set the ratios: R1/R0 = 9 and
+R3/R0 = 57/11 = 5.1818.
 
-No schematic length is an integer number of strips. LVS compares sizes within 1%, so they match,
-but R1/R0 is 0.55% low in the layout, which tilts the curve (see below). The schematic should take
-the drawn lengths, or the strip counts should follow new values.
+| Resistor | l, schematic and drawn | Strips, upper and lower bank | typ, schematic |
+|---|---|---|---|
+| R0 | 147.84 um | 11 (6 and 5) | 19.14 kΩ |
+| R1A, R1B | 1330.56 um | 99 (50 and 49) | 171.98 kΩ |
+| R3 | 766.08 um | 57 (29 and 28) | 99.03 kΩ |
+
+Each strip keeps its own two heads, so a chain of strips reads above the schematic's single
+resistor of the same length. One strip is 1771.8 Ω at typ, so the chains are R0 +1.83%, R1
++1.99% and R3 +1.98% above the values in the table, and the extracted R1/R0 is 9.000 against
+8.985 on the schematic, R3/R0 5.182 against 5.174. The resistances are from an operating point
+of one rppd of each length, and of one strip, at typ.
 
 The simulated netlist is Magic's less the shorted dummies, with every unit at selft=0 as in the
 schematic (doc/failures/extracted-npn-dummies.rst). Every strip stays an rppd of its own, with its
 own contacts.
 
-| Check (`signoff run signoff/banba_core.toml`) | Result | Time |
+| Check (`signoff run signoff/banba_core.toml -j 2`) | Result | Time |
 |---|---|---|
-| Size | 479.8 um by 489.2 um, banba_core.area_um2 = 2.3468e5 | |
+| Size | 410.1 um by 517.6 um, banba_core.area_um2 = 2.1229e5 | |
 | DRC, the kit's decks | 0 errors | 30 s |
-| LVS | match | 112 s |
-| Extraction (capacitance) | done | 111 s |
-| core_vbg, extracted: typ, slow, fast | 600.21, 603.23, 596.63 mV (588 to 612) | 132 s |
-| core_vbg, schematic: typ, slow, fast | 600.43, 603.14, 597.20 mV | |
-| layout_npn_unit fault | caught by LVS | 120 s |
-| The whole run | SIGNOFF PASS | 4 min 12 s |
+| LVS | match, 2314 devices and 7 ports | 119 s |
+| Extraction (capacitance) | done, 7952 fF | 119 s |
+| core_vbg, extracted: typ, slow, fast | 599.74, 601.67, 597.46 mV (588 to 612) | 171 s |
+| core_vbg, schematic: typ, slow, fast | 599.63, 601.61, 597.29 mV | |
+| layout_npn_unit fault | caught by LVS | 125 s |
+| The whole run | SIGNOFF PASS | 4 min 56 s |
 | layout/rules.py | 0 violations of LU.b and the wide-metal rules | 1 s |
 
 The core_alone bench closes the core's loop with an ideal amplifier and takes the cascode bias
@@ -197,10 +230,10 @@ is a labelled spine of its own.
 |---|---|---|
 | Size | 493.2 um by 65.4 um, candidate_bank.area_um2 = 32252 | |
 | DRC, the kit's decks | 0 errors | 12 s |
-| LVS | match | 6 s |
-| Extraction (capacitance) | done | 6 s |
+| LVS | match | 3 s |
+| Extraction (capacitance) | done | 3 s |
 | bank_gm_id, extracted, typ | 19.31 /V (at least 18) | 9 s |
-| The whole run | SIGNOFF PASS | 12 s |
+| The whole run | SIGNOFF PASS | 13 s |
 | layout/rules.py | 0 violations of LU.b and the wide-metal rules | 1 s |
 
 The bank_alone bench runs the bank on an ideal 6 uA tail with its inputs at a scaled copy of the
@@ -250,11 +283,11 @@ schematic should write each resistor as its strips in series.
 | Check (`signoff run signoff/error_amp.toml -j 2`) | Result | Time |
 |---|---|---|
 | Size | 581.0 um by 344.3 um, error_amp.area_um2 = 2.0003e5 | |
-| DRC, the kit's decks | 0 errors | 19 s |
+| DRC, the kit's decks | 0 errors | 134 s |
 | LVS | match | 4 s |
 | Extraction (capacitance) | done | 4 s |
-| amp_gain, extracted: typ, slow, fast | 104.00, 111.21, 89.67 dB (at least 80) | 251 s |
-| The whole run | SIGNOFF PASS | 4 min 12 s |
+| amp_gain, extracted: typ, slow, fast | 104.00, 111.21, 89.67 dB (at least 80) | 243 s |
+| The whole run | SIGNOFF PASS | 4 min 4 s |
 | layout/rules.py | 0 violations of LU.b and the wide-metal rules | 1 s |
 
 The amp_alone bench runs the amplifier with a pair of the candidates' size in the deck, ib from
@@ -268,7 +301,7 @@ the gain to 80 dB, which keeps a 0.3 V move of vg under 0.03 mV at the input.
 | amp_alone | typ | slow | fast |
 |---|---|---|---|
 | gain_db, extracted | 104.00 | 111.21 | 89.67 |
-| gain_db, schematic | 104.26 | 111.20 | 89.61 |
+| gain_db, schematic | 103.94 | 111.20 | 89.61 |
 | amp_gm_us, extracted and schematic | 57.54 | 69.56 | 47.15 |
 | gm_ratio_min, extracted | 0.757 | 0.689 | 0.767 |
 | gm_ratio_min, schematic | 0.757 | 0.703 | 0.768 |
@@ -284,20 +317,23 @@ schematic ones from the same command for each block with `--schematic`.
 
 ### Whole reference on the extracted blocks
 
-| Whole reference, typ, tempco bench | vbg at 27 °C | VREF −40 to 105 °C | Tempco | Time |
-|---|---|---|---|---|
-| Extracted banba_core, candidate_bank and error_amp | 600.24 mV | 598.87 to 600.81 mV | 22.3 ppm/°C | 10 min 54 s |
-| Extracted candidate_bank and error_amp, schematic core | 600.45 mV | 599.40 to 600.76 mV | 15.6 ppm/°C | 3 min 15 s |
-| Schematic | 600.45 mV | 599.40 to 600.76 mV | 15.6 ppm/°C | 2 min 25 s |
+The reference simulates the three drawn blocks from a copy of signoff/piesel.toml that gives each
+its layout key, banba_core also its extracted netlist (build/layout/banba_core_pex.spice), and
+sets `itl1=500` beside the project's options (doc/failures/extracted-core-operating-point.rst).
+`make layout LAYOUT_CONFIG=COPY` then runs the tempco bench at typ on the extracted blocks and on
+the schematics.
 
-These rows come from copies of signoff/piesel.toml that give the blocks named their layout keys
-(banba_core also its extracted netlist) and set `itl1=500` beside the project's options
-(doc/failures/extracted-core-operating-point.rst), with the tempco deck's probes of the core
-mirror's currents replaced by vbg, because the extracted netlist renumbers the core's devices.
-Every other block is its schematic. Each row is one `signoff sim CONFIG tempco --corner typ -j 1`,
-the last with `--schematic`. The amplifier and the bank move nothing at DC that the tempco
-bench can see, and the 6.7 ppm/°C between the first row and the others is the core's R1/R0,
-0.55% low in the layout.
+| tempco at typ | Extracted blocks | Schematic |
+|---|---|---|
+| vbg at 27 °C | 599.76 mV | {SCH_VBG} |
+| Box-method tempco | 9.66 ppm/°C | {SCH_TC} |
+| VREF, lowest and highest | 599.26 and 600.10 mV | {SCH_RANGE} |
+
+The extracted run is `signoff sim COPY tempco --corner typ` on commit e261713 (capacitance only),
+the schematic one the tempco run at typ of the sign-off run of e261713. The extracted run took 11
+minutes against about 5 for the schematic on the same loaded machine, so signoff/piesel.toml
+keeps the schematics until the sign-off run has room for it, and every other figure of this
+README is from the schematic.
 
 ## Ports
 
@@ -341,13 +377,15 @@ python3 -m pip install numpy scipy pytest matplotlib
 make cosim
 ```
 
-`make test` runs the Python tests and the whole sign-off. `make sim CORNER=typ` powers up the
+`make test` runs the Python tests and the whole sign-off, with the drawn blocks' own sign-offs
+beside it. `make sim CORNER=typ` powers up the
 whole reference at transistor level and prints VREF, the chosen pair and the start-up time; add
 `SEED=n` for a seeded die. `make mc SEED=7` prints the VREF error of the first die drawn with
 signoff's `--seed 7`, with the first pair forced and after selection. `make variance` splits the
 VREF error and the input offset of seeded dies by device group (doc/variance.rst), and
-`make nodesets` writes the benches' nodesets from a load sweep at each corner. `make layout` draws and
-checks the Banba core (see Layout). `make model`, `make yield` and `make datasheet` are not built
+`make nodesets` writes the benches' nodesets from a load sweep at each corner. `make blocks` draws the
+Banba core, the candidate bank and the error amplifier and signs each off alone, and `make layout`
+also runs the reference's tempco bench on them (see Layout). `make model`, `make yield` and `make datasheet` are not built
 yet and stop with a message.
 
 ## Sign-off

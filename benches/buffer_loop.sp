@@ -76,5 +76,6 @@ let phase_margin_deg = 180 + phase_at_unity
 let gain_margin_db = -gain_at_crossing
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "gain_margin_db = $&gain_margin_db"
+rusage time
 .endc
 .end

@@ -74,5 +74,6 @@ let phase_margin_deg = 180 + phase_at_unity
 echo "dc_gain_db = $&dc_gain_db"
 echo "unity_hz = $&unity_hz"
 echo "phase_margin_deg = $&phase_margin_deg"
+rusage time
 .endc
 .end

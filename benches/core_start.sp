@@ -53,5 +53,6 @@ let tmax = 100n
 tran $&tstep $&tstop 0 $&tmax
 wrdata core_start.txt v(vdd) v(vbg) v(core_ok) v(vref) v(xsupport.cn) @n.xsupport.xpx.nsg13_hv_pmos[ids]
 echo "ramp_end_us = $&ramp"
+rusage time
 .endc
 .end

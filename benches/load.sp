@@ -32,5 +32,6 @@ echo "no load: first-stage output $&gate_0 V, pass Vsg $&vsg_0 V, vref - vbg $&o
 echo "2 mA: first-stage output $&gate_2 V, pass Vsg $&vsg_2 V, vref - vbg $&offset_2 mV"
 let change = 1000 * abs(v(vref)[last] - v(vref)[0])
 echo "load_reg_mv = $&change"
+rusage time
 .endc
 .end

@@ -22,5 +22,6 @@ noise v(vref) vsupply lin 1 1k 1k
 setplot noise1
 let noise_1k_nv = onoise_spectrum * 1e9
 echo "noise_1k_nv = $&noise_1k_nv"
+rusage time
 .endc
 .end

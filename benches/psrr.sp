@@ -24,5 +24,6 @@ let rejection = -db(v(vref))
 meas ac psrr_10k_db find rejection at=10k
 meas ac psrr_1k_db find rejection at=1k
 meas ac psrr_100k_db find rejection at=100k
+rusage time
 .endc
 .end

@@ -21,5 +21,6 @@ dc vsupply $top 2.3 -10m
 * Read the trip
 let share = v(xpiesel.core_ok) / v(vdd)
 meas dc supply_trip_v find v(vdd) when share=0.5 fall=1
+rusage time
 .endc
 .end

@@ -14,5 +14,6 @@ dc temp 85 105 5
 wrdata tempco_top.txt v(vref) v(xpiesel.vbg)
 dc temp 27 -40 -13.4
 wrdata tempco_cold.txt v(vref) v(xpiesel.vbg)
+rusage time
 .endc
 .end

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan of Piesel was reviewed before any circuit was designed, and a second review of the plan
-added two cases later. Each finding below is listed with its failing case, its severity, the fix,
-and the test or run that covers it. The results name the run that made them. Every circuit figure
-here is from the schematic (transistors, estimated junction areas and wire loads), never from an
-extracted layout, since no block is drawn yet.
+The plan of Piesel was reviewed before any circuit was designed, a second review of the plan
+added two cases, and a third review followed the first landing (R13 to R25). Each finding below
+is listed with its failing case, its severity, the fix, and the test or run that covers it. The
+results name the run that made them. Every circuit figure here is from the schematic
+(transistors, estimated junction areas and wire loads) unless it says extracted.
 
 First review
 ------------
@@ -155,3 +155,97 @@ Second review
      - +1.29% at 105 °C, the worst point of −40 to 105 °C (schematic); with the budget's 0.93%
        random term about 2.2%, and with the 1.8% at 3 sigma that the typical mismatch set gives
        (sign-off run of 3bdc10b) about 3.1%, so the case holds. Still open and listed.
+
+Third review
+------------
+
+The third review followed the first landing and its measured cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result so far
+   * - R13
+     - Die 70001 keeps pair 5 (−1.31%) over pair 3 (−0.04%): the rest of the amplifier sits near +0.6 mV against its 0.08 mV line.
+     - blocker
+     - Candidates at gm/Id 19.4 (w = 96 um, l = 1.5 um, ng = 8), larger and degenerated folding sinks and loads; the variance split by device group.
+     - mismatch (selection_loss_mv, rest_offset_mv); the own row selection_loss; make variance (doc/variance.rst).
+     - mismatch at typ, 30 dies: selection_loss_mv mean 0.008 mV, mean plus 3 sigma 0.064 mV (row selection_loss met); rest_offset_mv sigma 0.054 mV; VREF error after selection sigma 0.37% against the forced pair's 0.50% (sign-off run of a8bf511). At slow, 30 dies: mean plus 3 sigma 0.037 mV, VREF error sigma 0.36% against 0.48% forced. The variance split and the block run are in doc/variance.rst (commit ad70bdb).
+   * - R14
+     - The core has a second stable state near twice its current with core_ok high.
+     - blocker
+     - core_states counts the stable crossings of the loop broken at vg; the over-current pull-up of the present core support stays.
+     - core_states at every corner, −40 and 105 °C, 2.7 and 3.6 V (own row core_single_state).
+     - core_states (+1.6 mV offset, loop walked to −40 or 105 °C) finds exactly one stable state, near 98% of the design current, in each of its twelve runs at typ, slow and fast, −40 and 105 °C, 2.7 and 3.6 V, with no unstable crossing above the start-up's release (sign-off run of a8bf511); at 2.7 V the current levels off at 246 to 277% of the design current, the supply's headroom. The negative offset sign is not swept yet. The 1 ms ramps still need 100 ns steps.
+   * - R15
+     - Most slow and fast dies found no operating point.
+     - major
+     - Each state from the die's own or the shared nodesets, then gmin stepping; the comparator off in DC; all eight pairs in the loop; a die stops at its fourth stepped state.
+     - vref_accuracy with 30 dies at each corner.
+     - typ: 30 of 30 dies valued; slow: 30 of 30 valued (−0.47% to +1.66% at 3 sigma); fast: none of 30, each stopping at its fourth state that needs gmin stepping (doc/failures/die-operating-points.rst), listed in signoff/pending (sign-off run of a8bf511).
+   * - R16
+     - The sign-off run had no room left.
+     - major
+     - Digital clock, the slow-ramp rows on the seeded slow-ramp dies, temperature points as operating points.
+     - The README's CPU table.
+     - The README's CPU table of the sign-off run of a8bf511: 23,590 s of recorded CPU time, 17,616 s of it the mismatch set; the whole .ci/run took WALLTIME on 8 cores, over the 60 minutes aimed at.
+   * - R17
+     - VREF turns up between 92 and 105 °C from the 8x array's substrate current.
+     - major
+     - R1/R0 = 9.0 (99 and 11 strips) centres the curve with the leakage included.
+     - tempco in 5 °C steps from 85 to 105 °C at each corner; doc/failures/npn-substrate-leakage.rst.
+     - Substrate current at 105 °C: 27.5 nA in the 8x array (0.98% of its current) and 3.45 nA in the 1x array (0.12%), at every corner (benches/npn_leakage.sp). tempco at typ, slow and fast: 8.36, 28.1 and 11.2 ppm/°C (sign-off run of a8bf511).
+   * - R18
+     - make sim, make mc and make sim SEED=n printed nothing for a new user.
+     - major
+     - One power-up; figures printed from the run's own files whatever the statistic says; folders found by seed.
+     - tests/test_report.py; each README command from a clean clone.
+     - From a clean clone of a8bf511: make sim CORNER=typ printed VREF 599.681 mV, pair 2 and a start-up of 303.0 us after about 10 minutes, beside the sign-off run; make mc SEED=7 printed the first die's figures (VREF error after selection +0.100%, forced −0.902%); make sim CORNER=typ SEED=7 printed the first choice die's figures (choice_match 1, VREF 600.572 mV, start-up 303.0 us). tests/test_report.py passes.
+   * - R19
+     - VREF reaches 2.64 V during a 10 us ramp.
+     - minor
+     - Not fixed: the hold-off went with the core support rework, which relaxed (doc/failures/core-support-relaxation.rst).
+     - Own row vref_peak on core_start, both ramps, every corner.
+     - vref_peak missed: 2.65 V, 2.02 V and 2.94 V on the 10 us ramp at typ, slow and fast, 0.64, 1.60 and 0.61 V on the 1 ms ramp (core_start, sign-off run of a8bf511); listed in signoff/pending.
+   * - R20
+     - Two resistors are rhigh.
+     - minor
+     - Not fixed, for the same reason as R19.
+     - The device list of cells/core_support.spice.
+     - rhigh stays in the current detector and the supply divider; listed in signoff/pending.
+   * - R21
+     - The mean of eight offsets cannot check the rest's 0.08 mV line.
+     - major
+     - rest_offset_mv from a pair that sat at position B, (I1 − I2)/(2 gm) from its contest.
+     - mismatch; own row selection_loss at 0.25 mV.
+     - rest_offset_mv at typ: mean 0.015 mV, sigma 0.054 mV over 30 dies; selection_loss met at typ (0.064 mV) and slow (0.037 mV); rest_offset_mv sigma 0.044 mV at slow (sign-off run of a8bf511).
+   * - R22
+     - core_states without an offset or a second temperature misses the states at risk.
+     - major
+     - core_states carries core_start's +1.6 mV offset source and walks the closed loop to −40 or 105 °C before the sweep.
+     - core_states at every corner (own row core_single_state).
+     - core_states (+1.6 mV offset, loop walked to −40 or 105 °C) finds exactly one stable state, near 98% of the design current, in each of its twelve runs at typ, slow and fast, −40 and 105 °C, 2.7 and 3.6 V, with no unstable crossing above the start-up's release (sign-off run of a8bf511); at 2.7 V the current levels off at 246 to 277% of the design current, the supply's headroom. The negative offset sign is not swept yet. The 1 ms ramps still need 100 ns steps.
+   * - R23
+     - Start-up had 2 us to spare.
+     - minor
+     - Supply check at about 2.6 V (vdd / 4.33 against vbg), 60 cycles after core_ok, choice transients to 370 us and at least 30 us past ready.
+     - supply_check (own row supply_trip); startup_time and choice_startup.
+     - supply_check trips at 2.595, 2.605 and 2.585 V at typ, slow and fast (row supply_trip met, sign-off run of a8bf511). startup_time 303.0, 321.0 and 303.0 us at typ, slow and fast (24% and 20% to spare); the choice dies 303.0 and 322.0 us, each at least 30 us before the transient's end at 370 us.
+   * - R24
+     - Short candidates are not matched by area alone.
+     - minor
+     - Candidates at l = 1.5 um.
+     - The candidate block run (doc/variance.rst).
+     - Candidates at w = 96 um, l = 1.5 um, ng = 8: pair offset sigma 0.567 mV at typ over 400 pairs in the block run (benches/amp_offset.sp, commit ad70bdb), against the budget's 0.53 mV; core_start's offset source stays at ±1.6 mV, 3 sigma of a forced pair's 0.53 mV.
+   * - R25
+     - The CI budget rested on unmeasured savings.
+     - major
+     - One die timed both ways; runs ordered by the lock; the transients trimmed.
+     - The README's CPU table; the wall time of .ci/run.
+     - One die timed both ways: the batch dc temp sweep cost 180 s for its 14 steps, the stepped operating points about 3 s each, with one or two hot points needing gmin stepping (50 s). A typical die now costs 261 s and a slow die 326 s (sign-off run of a8bf511).

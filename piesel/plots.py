@@ -53,8 +53,8 @@ def tempco_plot(run, out):
     for corner in ("typ", "slow", "fast"):
         folder = run / "tempco" / corner
         temps, volts = [], []
-        for name in ("tempco_cold.txt", "tempco_hot.txt"):
-            scale, (vref, *_rest) = read_wrdata(folder / name, 4)
+        for name in ("tempco_cold.txt", "tempco_hot.txt", "tempco_top.txt"):
+            scale, (vref, _vbg) = read_wrdata(folder / name, 2)
             temps += list(scale)
             volts += list(vref)
         order = np.argsort(temps)

@@ -14,7 +14,7 @@ class BenchError(Exception):
     """A bench output that cannot give its figures."""
 
 
-def read_wrdata(path, columns):
+def read_wrdata(path, columns, least_rows=2):
     """Return the scale and `columns` vectors of an ngspice wrdata file.
 
     wrdata writes the scale before every vector, so a file of n vectors has
@@ -27,7 +27,7 @@ def read_wrdata(path, columns):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise BenchError(f"{path} is not a numeric table: {error}") from None
-    if data.shape[0] < 2:
+    if data.shape[0] < least_rows:
         raise BenchError(f"{path} has {data.shape[0]} rows")
     if data.shape[1] != 2 * columns:
         raise BenchError(f"{path} has {data.shape[1]} columns, {2 * columns} expected")
@@ -158,16 +158,8 @@ def read_core_states(folder):
     vsg = np.concatenate((fine_vsg, coarse_vsg))
     if np.any(np.diff(vsg) <= 0):
         raise BenchError("the joined sweep's Vsg does not rise strictly")
-    path = folder / "core_states_loop.txt"
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    try:
-        loop = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path} is not a numeric table: {error}") from None
-    if loop.shape[1] != 4:
-        raise BenchError(f"{path} has {loop.shape[1]} columns, not 4")
-    loop_vbg, loop_tap = float(loop[-1, 1]), float(loop[-1, 3])
+    _, (vbg, tap) = read_wrdata(folder / "core_states_loop.txt", 2, least_rows=1)
+    loop_vbg, loop_tap = float(vbg[-1]), float(tap[-1])
     if loop_tap <= 0 or not 0.3 < loop_vbg < 0.9:
         raise BenchError(f"the closed loop is not at its current (vbg {loop_vbg:.3f} V, tap {loop_tap:.3g} A)")
     design_tap = loop_tap * 0.6 / loop_vbg

@@ -117,9 +117,14 @@ def test_tempco_without_vbg_fails(tmp_path):
         report("tempco", tmp_path, "typ")
 
 
+def dry_run(target):
+    """What make would run for target, printed and not run."""
+    return subprocess.run(["make", "-n", "-B", target], cwd=ROOT, capture_output=True, text=True,
+                          check=True).stdout
+
+
 def test_makefile_layout_checks_and_compares_extracted_with_schematic():
-    printed = subprocess.run(["make", "-n", "-B", "layout"], cwd=ROOT, capture_output=True, text=True,
-                             check=True).stdout
+    printed = dry_run("layout")
     assert "for block in banba_core candidate_bank error_amp" in printed
     assert "klayout -zz -r layout/$block.py" in printed
     assert "signoff run signoff/$block.toml" in printed
@@ -132,8 +137,7 @@ def test_makefile_layout_checks_and_compares_extracted_with_schematic():
 
 
 def test_makefile_signs_off_the_drawn_blocks_beside_the_reference():
-    printed = subprocess.run(["make", "-n", "-B", "signoff"], cwd=ROOT, capture_output=True, text=True,
-                             check=True).stdout
+    printed = dry_run("signoff")
     assert "blocks > build/blocks.log" in printed
     assert "signoff run signoff/piesel.toml | tee build/signoff.log" in printed
     assert "tail -n 1 build/signoff.log" in printed

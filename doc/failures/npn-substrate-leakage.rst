@@ -39,6 +39,9 @@ array of unit devices at this current can reach, so the datasheet must state tha
 Fix
 ---
 The curve is centred with the leakage included: R1/R0 is 9.0 (99 and 11 strips of the drawn
-core), up from 8.9, which tilts the curve down at the hot end. The tempco bench steps 5 °C from
-85 to 105 °C so that the turn is not missed. Raising the 8x units' current would need a smaller
-array or a larger core current, against the npn term of the budget or the supply current.
+core), up from 8.9, and the tempco bench steps 5 °C from 85 to 105 °C so that the turn is not
+missed. The turn itself remains. In the sign-off run of a8bf511 (schematic) VREF at typ falls to
+599.3 mV near 85 °C and rises to 599.9 mV at 105 °C, within a 0.73 mV span over −40 to 105 °C
+(8.4 ppm/°C), and the slow corner rises by 1 mV over its last 20 °C (28.1 ppm/°C). Removing the
+turn needs more current in each 8x unit, a smaller array or a larger core current, against the
+npn term of the budget or the supply current, and is not done.

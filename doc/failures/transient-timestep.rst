@@ -1,0 +1,49 @@
+Timestep failures in the power-up transients
+============================================
+
+Failure
+-------
+The whole-reference transients stop on some dies with "Timestep too small", always reported on
+the first unit of the 1x npn13G2 array, within about 20 us of the end of the 10 us supply ramp,
+where the amplifier leaves its rail in one fast step, or in the slow ramp's range of 1.2 to 1.9 V,
+where the core cycles between its over-current pull-up and the starved amplifier. The nominal
+power-up at typ runs through; seeded dies and other corners do not always.
+
+Each setting below was tried on the decks of the dies that had failed, as written by the die
+runner, cut short past the point of failure (schematic, batch ngspice, one thread).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver and options (reltol 1e-3 unless given)
+     - Result
+   * - KLU, ngspice's tolerances, largest step 1 us
+     - typ die 1 stops at 29 us, the slow corner's nominal power-up at 7.2 us
+   * - KLU, largest step 100 ns
+     - typ die 2 stops at 1.87 us; itl4 = 40 does not help
+   * - KLU, reltol 1e-4
+     - typ die 2 runs to 45 us (100 s)
+   * - default solver
+     - typ die 2 runs to 45 us (105 s), typ die 1 stops at 5.96 us
+   * - default solver, vntol 10 uV, abstol 10 pA
+     - typ dies 1 and 2 to 45 us (140 s); the slow-ramp dies to 620 us (300 s); but the slow
+       corner's nominal power-up stops at 10.3 us and slow die 2 at 7.2 us (sign-off run of
+       e261713, stopped before its end)
+   * - KLU, vntol 10 uV, abstol 10 pA
+     - typ die 2 runs to 45 us (60 s), typ die 1 stops at 5.96 us
+   * - KLU, vntol 10 uV, abstol 10 pA, rshunt 100 GOhm
+     - typ dies 1 and 2 to 45 us (81 s), but the forced pair's vref moves 2.1 mV, since each
+       unit carries only 1 to 11 nA
+   * - KLU, vntol 10 uV, abstol 10 pA, rshunt 10 TOhm
+     - typ dies 1 and 2 to 45 us (51 and 66 s), the slow-ramp dies to 620 us (270 s), the slow
+       corner's nominal power-up and slow die 2 to 25 us
+
+Fix
+---
+The power-up deck takes the last setting. In the sign-off run of a8bf511 the forced pair's vref
+of the choice dies differs from the DC die's by 0.021 to 0.030 mV, within the bench's 0.1 mV
+check, and slow die 1 still stops, at 13.1 us. It counts as a failed die, and survivor_choice and
+choice_startup stay open at slow in signoff/pending. core_start runs with the default solver, vntol
+10 uV and abstol 10 pA, with which its twelve runs finish. The cause inside the npn13G2 model was
+not found. It is likely the same limit cycle in the units' substrate nodes that stops Newton's
+method at the hot operating points of a die (doc/failures/die-operating-points.rst).

@@ -37,75 +37,96 @@ runs inside the benches through d_cosim and Verilator.
 
 ## Results
 
-Every figure below is from the schematic: transistors with estimated junction areas and wire
-loads, nominal devices unless said. No block is drawn yet, so nothing is extracted. Each figure
-is from the sign-off run of `.ci/run` on a clean clone of commit 06dcd9f (`signoff run
-signoff/piesel.toml`, its run folders under build/signoff/piesel/spec/BENCH/CORNER), unless the
-row names another run.
+Every figure below is from the schematic: transistors with estimated junction areas, nominal
+devices unless said. The three drawn blocks are simulated extracted only in their own sign-offs
+and in one tempco run of the whole reference (see Layout), so the extracted column holds that
+run alone. Each figure is from the sign-off run of `.ci/run` on a clean clone of commit a8bf511
+(`signoff run signoff/piesel.toml`, its run folders under build/signoff/piesel/spec/BENCH/CORNER),
+unless the row names another run.
 
-| Row (specification) | Limit | typ | slow | fast | Bench |
-|---|---|---|---|---|---|
-| VREF after power-up and selection | 588 to 612 mV | 600.48 mV, pair 1 | 603.29 mV, pair 1 | 597.35 mV, pair 1 | powerup |
-| Power-on to VREF within 1%, selection included | ≤ 400 us | 362.5 us | 362.5 us | 362.5 us | powerup |
-| Supply current after selection, no load | ≤ 120 uA | 116.4 uA | | | powerup |
-| Largest VREF step after the last contest | | 0.12 mV | 0.17 mV | 0.08 mV | powerup |
-| VREF after a 1 ms ramp with rst_n released at 5 us (own row) | 588 to 612 mV | 600.48 mV, pair 1 ² | | | powerup |
-| Supply at the first contest on that ramp (own row) | ≥ 2.7 V | 3.05 V ² | | | powerup |
-| Box-method temperature coefficient, −40 to 105 °C | ≤ 60 ppm/°C | 15.2 | 10.1 | 25.4 | tempco |
-| VREF change from 0 to 2 mA | ≤ 4 mV | 0.0031 mV | 0.0008 mV | 0.0125 mV | load |
-| PSRR at 10 kHz, 0 and 2 mA, 50 pF | ≥ 40 dB | 45.4 dB | 46.3 dB | 45.4 dB | psrr |
-| Buffer phase margin, 0 and 2 mA, 50 pF | ≥ 45° | 59.3° | 65.5° | 51.7° (each at 0 mA; 102°, 93°, 99° at 2 mA) | buffer_loop |
-| Core loop phase margin | ≥ 45° | 86.4° | 84.8° | 87.0° | core_loop |
-| Core settling after a 10 us ramp, +1.6 mV amplifier offset | ≤ 50 us | 16.9 us | 14.2 us | 24.2 us | core_start |
-| Core settling after a 1 ms ramp, +1.6 mV amplifier offset | ≤ 50 us | 0 us | 0 us | 27.4 us | core_start |
-| The same with −1.6 mV, 10 us ramp (own row) | ≤ 50 us | 16.0 us | 13.4 us | 23.8 us | core_start |
-| The same with −1.6 mV, 1 ms ramp (own row) | ≤ 50 us | 0 us | 0 us | 28.6 us | core_start |
-| Output noise at 1 kHz (stretch) | ≤ 500 nV/√Hz | 618 | 533 | 727 (missed) | noise |
-| VREF error after selection, 30 dies, mean and 3σ, −40 to 105 °C | ±2.0% | mean −0.04%, σ 0.60%, −1.84% to +1.75% | 8 of 30 dies ran: mean +0.55%, σ 0.61%, +2.36% (missed) | no die ran (open) | mismatch |
-| Survivor choice of seeded dies | match | 2 of 2 match ¹ | die 1 matches, die 2 stops in its DC contests | both dies stop in their DC contests | choice |
-| Power-on to VREF within 1% in the seeded dies (own row) | ≤ 400 us | 362.5 us | 362.5 us (die 1) | none | choice |
+| Row (specification) | Limit | typ | slow | fast | Extracted, typ | Bench |
+|---|---|---|---|---|---|---|
+| VREF after power-up and selection | 588 to 612 mV | 599.68 mV, pair 2 | 601.70 mV, pair 2 | 597.31 mV, pair 2 | | powerup |
+| Power-on to VREF within 1%, selection included | ≤ 400 us | 303.0 us | 321.0 us | 303.0 us | | powerup |
+| Supply current after selection, no load | ≤ 120 uA | 101.5 uA | | | | powerup |
+| Largest VREF step after the last contest | | 0.67 mV | 0.55 mV | 0.72 mV | | powerup |
+| Box-method temperature coefficient, −40 to 105 °C | ≤ 60 ppm/°C | 8.36 | 28.1 | 11.2 | 9.66 | tempco |
+| VREF change from 0 to 2 mA | ≤ 4 mV | 0.0034 mV | 0.0033 mV | 0.0124 mV | | load |
+| PSRR at 10 kHz, 0 and 2 mA, 50 pF, the worse | ≥ 40 dB | 47.3 dB | 47.5 dB | 47.1 dB | | psrr |
+| Buffer phase margin, 0 and 2 mA, 50 pF, the worse | ≥ 45° | 59.4° | 65.5° | 51.7° | | buffer_loop |
+| Core loop phase margin | ≥ 45° | 84.8° | 82.9° | 85.6° | | core_loop |
+| Output noise at 1 kHz (stretch) | ≤ 500 nV/√Hz | 411 | 372 | 453 | | noise |
+| Core settling after a 10 us ramp, +1.6 mV amplifier offset | ≤ 50 us | 30.2 us | 30.4 us | 30.1 us | | core_start |
+| Core settling after a 1 ms ramp, +1.6 mV amplifier offset | ≤ 50 us | 0 us | 0 us | 0 us | | core_start |
+| The same with −1.6 mV, 10 us and 1 ms ramps (own row) | ≤ 50 us | 29.9 and 0 us | 30.4 us and NEGSLOW | 29.7 and 0 us | | core_start |
+| Peak of vref during power-up, 10 us and 1 ms ramps (own row) | ≤ 660 mV | 2,647 and 635 mV (missed) | 2,019 and 1,602 mV (missed) | 2,940 and 614 mV (missed) | | core_start |
+| Stable states above the start-up's release, −40 and 105 °C, 2.7 and 3.6 V (own row) | exactly 1 | 1 in each of 4 runs | 1 in each of 4 runs | 1 in each of 4 runs | | core_states |
+| Supply check trip (own row) | 2.5 to 2.7 V | 2.595 V | 2.605 V | 2.585 V | | supply_check |
+| VREF error after selection, 30 dies, mean and 3σ, −40 to 105 °C | ±2.0% | 30 of 30 dies: mean −0.17%, σ 0.37%, −1.27% to +0.93% | 30 of 30 dies: mean +0.60%, σ 0.36%, −0.47% to +1.66% | no die valued (open) | | mismatch |
+| Selection loss, mean + 3σ (own row) | ≤ 0.25 mV | 0.064 mV | 0.037 mV | no value (open) | | mismatch |
+| Survivor choice of seeded dies | match | 2 of 2 match | die 2 matches, die 1's transient stops (open) | both stop in their DC contests (open) | | choice |
+| Power-on to VREF within 1% in the seeded dies (own row) | ≤ 400 us | 303.0 us | 322.0 us (die 2) | none (open) | | choice |
+| Seeded dies on a 1 ms ramp, rst_n at 5 us: choice, VREF, supply at the first contest (own rows) | match, 588 to 612 mV, ≥ 2.7 V | both dies stop at the die runner's forced-pair check, 0.25 mV apart (open) | | | | choice_slow_ramp |
 
-² On this ramp vbg stays above 0.7 V from 1.37 to 2.64 V of supply, the high-current state, with
-its peak of 0.95 V at 2.51 V; core_ok rises for good at 801.2 us and 2.64 V, the first contest runs
-at 923.5 us and 3.05 V, while the supply still rises, and the closing step is 1.40 mV.
+The extracted tempco is from the run of the whole reference on the three extracted blocks that the
+Layout section names. A row without a slow or fast figure is stated at typ alone, as the specification gives it. The
+buffer's phase margin is the smaller of 0 and 2 mA (102°, 93° and 99° at 2 mA).
 
-¹ Typical die 1 picks pair 3 in the transient where the rule picks pair 1, through contest 3, whose
-DC margin of 0.004 mV is inside the 0.05 mV resolution, so it matches. In every die that ran, the
-forced-pair VREF agrees between DC and transient to 0.1 uV; a choice die used about 1,300 s of CPU
-time.
+At typ and slow every die of the mismatch set gives a value. At fast every operating point of a
+die needs gmin stepping (doc/failures/die-operating-points.rst), so each die stops at its fourth
+stepped state and counts as failed; the choice dies at fast stop there too. The forced pair 0
+alone gives σ 0.50% at typ and 0.48% at slow, so selection takes a quarter off the spread, and the
+rest of the error amplifier, taken from the pairs that sat at position B, has σ 0.054 mV at typ
+and 0.044 mV at slow against its 0.08 mV line. The choice dies' forced-pair VREF differs from the
+DC die's by 0.021 to 0.030 mV, the 10 TOhm shunts of the transient (doc/failures/transient-timestep.rst).
 
 With nominal devices the contests are decided by systematic effects alone, so the chosen pair of
 powerup only shows that the sequence runs. The VREF figures of the powerup bench are the mean of
-the last 20 us.
-
-The mismatch row is open (signoff/pending). At typ all 30 dies ran, and the survivor's input
-offset has a sigma of 0.30 mV against the 0.6 mV budget of a candidate, yet VREF's sigma stays
-near the 0.54% of the forced pair 0: the core's own mismatch dominates
-(doc/failures/mismatch-spread.rst). At slow 22 dies find no DC operating point, 16 of them at the
-comparator's turn-on and 6 in the closed loop; at fast 19 dies' contests need gmin stepping, which
-the die runner does not allow, and 11 dies' closed loop with pair 0 lands in the high-current state
-(doc/failures/die-operating-points.rst). The choice dies run the same DC contests first and stop
-at the same dies.
+the last 20 us. VREF follows the supply up to the end of the 10 us ramp, before the core is up,
+because the buffer is not held off (vref_peak in signoff/pending).
 
 ![Power-up at typ](doc/powerup_typ.png)
 
 ![VREF over temperature](doc/tempco.png)
 
 Both plots are drawn by `python3 -m piesel.plots build/signoff/piesel/spec` from the folders of
-the sign-off run of 06dcd9f (schematic, nominal devices). VREF rises to 2.64 V at the end of the 10 us supply
-ramp, before the core is up; no row of the specification limits it, and it stays open in
-signoff/pending (vref_overshoot).
+the sign-off run of a8bf511 (schematic, nominal devices).
 
-Run times, from the sign-off run of 06dcd9f on this machine's 8 cores, with eight runs at a time:
+### Run times
 
-- One powerup transient (400 us, typ): 1,158 s of CPU time (ngspice's own total analysis time).
-- One mismatch die (typ): 338 s of CPU time on average over the 30 dies, its batch temperature
-  sweep included (the die's own note); 180 s of it is the sweep's 14 temperature steps.
-- One choice die (typ): about 1,300 s of CPU time, its DC contests and 400 us transient included.
-- The 1 ms-ramp powerup (1,200 us, typ): 2,600 s of CPU time, the last run to end.
-- The whole of `.ci/run`, the sign-off run included: 107.6 minutes of wall time and 654 minutes of
-  user CPU time (`time .ci/run`), from 10:18 to 12:06; its last line was SIGNOFF OPEN. CI allows
-  120 minutes; doc/failures/signoff-run-time.rst tells where the earlier 149.6 minutes went.
+The CPU table is written by `python3 -m piesel.cputable build/signoff/piesel` from the sign-off
+run of a8bf511 on this machine's 8 cores: ngspice's own total analysis time of each run, or a
+die's own note of its CPU time.
+
+| Bench | Runs | CPU s each (mean) | CPU s in all |
+|---|---|---|---|
+| mismatch | 90 | 294 | 17,616 (30 runs without a record) |
+| core_states | 12 | 242 | 2,910 |
+| powerup | 3 | 541 | 1,624 |
+| choice | 6 | 480 | 1,440 (3 runs without a record) |
+| buffer_loop | 6 |  | 0 (6 runs without a record) |
+| choice_slow_ramp | 2 |  | 0 (2 runs without a record) |
+| core_loop | 3 |  | 0 (3 runs without a record) |
+| core_start | 12 |  | 0 (12 runs without a record) |
+| load | 3 |  | 0 (3 runs without a record) |
+| logic | 1 |  | 0 (1 runs without a record) |
+| noise | 3 |  | 0 (3 runs without a record) |
+| psrr | 6 |  | 0 (6 runs without a record) |
+| supply_check | 3 |  | 0 (3 runs without a record) |
+| tempco | 3 |  | 0 (3 runs without a record) |
+| all | 153 | | 23,590 |
+
+The dies that failed print no note of their CPU time (the 30 fast mismatch dies, about 150 s
+each, and three choice dies), and in this run the DC benches, core_start and the slow-ramp dies
+printed no total analysis time either; their decks now end with `rusage time`. A typical
+mismatch die used 261 s and a slow one 326 s, of which the hot points that need gmin stepping take
+about 75 and 150 s. Wall times from the run's folders: core_start on the 1 ms ramp 7 to 11
+minutes at typ and fast and 26 minutes at slow; the slow-ramp choice dies 11 minutes each, 655 s of
+it their transient.
+
+The whole of `.ci/run`, with the drawn blocks' sign-offs beside it, took WALLTIME of wall time
+on 8 cores, from 01:57 to ENDTIME, over the 60 minutes aimed at; its last line was VERDICT. The
+mismatch set alone is 17,616 s of CPU time for its 60 valued dies, three quarters of the run.
 
 ## Variance
 
@@ -325,9 +346,9 @@ the schematics.
 
 | tempco at typ | Extracted blocks | Schematic |
 |---|---|---|
-| vbg at 27 °C | 599.76 mV | {SCH_VBG} |
-| Box-method tempco | 9.66 ppm/°C | {SCH_TC} |
-| VREF, lowest and highest | 599.26 and 600.10 mV | {SCH_RANGE} |
+| vbg at 27 °C | 599.76 mV | 599.66 mV |
+| Box-method tempco | 9.66 ppm/°C | 8.36 ppm/°C |
+| VREF, lowest and highest | 599.26 and 600.10 mV | 599.21 and 599.94 mV |
 
 The extracted run is `signoff sim COPY tempco --corner typ` on commit e261713 (capacitance only),
 the schematic one the tempco run at typ of the sign-off run of e261713. The extracted run took 11

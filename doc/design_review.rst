@@ -194,7 +194,7 @@ The third review followed the first landing and its measured cases.
      - major
      - Digital clock, the slow-ramp rows on the seeded slow-ramp dies, temperature points as operating points.
      - The README's CPU table.
-     - The README's CPU table of the sign-off run of a8bf511: 23,590 s of recorded CPU time, 17,616 s of it the mismatch set; the whole .ci/run took WALLTIME on 8 cores, over the 60 minutes aimed at.
+     - The README's CPU table of the sign-off run of a8bf511: 23,590 s of recorded CPU time, 17,616 s of it the mismatch set; the whole .ci/run took 92.0 minutes of wall time on 8 cores, over the 60 minutes aimed at.
    * - R17
      - VREF turns up between 92 and 105 °C from the 8x array's substrate current.
      - major

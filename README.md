@@ -58,7 +58,7 @@ unless the row names another run.
 | Output noise at 1 kHz (stretch) | ≤ 500 nV/√Hz | 411 | 372 | 453 | | noise |
 | Core settling after a 10 us ramp, +1.6 mV amplifier offset | ≤ 50 us | 30.2 us | 30.4 us | 30.1 us | | core_start |
 | Core settling after a 1 ms ramp, +1.6 mV amplifier offset | ≤ 50 us | 0 us | 0 us | 0 us | | core_start |
-| The same with −1.6 mV, 10 us and 1 ms ramps (own row) | ≤ 50 us | 29.9 and 0 us | 30.4 us and NEGSLOW | 29.7 and 0 us | | core_start |
+| The same with −1.6 mV, 10 us and 1 ms ramps (own row) | ≤ 50 us | 29.9 and 0 us | 30.4 and 0 us | 29.7 and 0 us | | core_start |
 | Peak of vref during power-up, 10 us and 1 ms ramps (own row) | ≤ 660 mV | 2,647 and 635 mV (missed) | 2,019 and 1,602 mV (missed) | 2,940 and 614 mV (missed) | | core_start |
 | Stable states above the start-up's release, −40 and 105 °C, 2.7 and 3.6 V (own row) | exactly 1 | 1 in each of 4 runs | 1 in each of 4 runs | 1 in each of 4 runs | | core_states |
 | Supply check trip (own row) | 2.5 to 2.7 V | 2.595 V | 2.605 V | 2.585 V | | supply_check |
@@ -124,8 +124,10 @@ about 75 and 150 s. Wall times from the run's folders: core_start on the 1 ms ra
 minutes at typ and fast and 26 minutes at slow; the slow-ramp choice dies 11 minutes each, 655 s of
 it their transient.
 
-The whole of `.ci/run`, with the drawn blocks' sign-offs beside it, took WALLTIME of wall time
-on 8 cores, from 01:57 to ENDTIME, over the 60 minutes aimed at; its last line was VERDICT. The
+The whole of `.ci/run`, with the drawn blocks' sign-offs beside it, took 92.0 minutes of wall time
+and 630 minutes of user CPU time on 8 cores (`time .ci/run`, from 01:57 to 03:29), over the 60
+minutes aimed at. Its last line was SIGNOFF FAIL, for the three slow-ramp rows alone, which
+signoff/pending did not list yet and now does. The
 mismatch set alone is 17,616 s of CPU time for its 60 valued dies, three quarters of the run.
 
 ## Variance

@@ -68,8 +68,9 @@ signoff: $(COSIM)
 	test $$status -eq 0 -a $$blocks -eq 0
 
 # Draw, extract and sign off each drawn block alone, then run the project's own rule script on it
+BLOCK_JOBS ?= 1
 blocks: extract
-	@for block in $(DRAWN); do $(SIGNOFF) run signoff/$$block.toml -j 1 || exit 1; done
+	@for block in $(DRAWN); do $(SIGNOFF) run signoff/$$block.toml -j $(BLOCK_JOBS) || exit 1; done
 	@for block in $(DRAWN); do python3 layout/rules.py build/layout/$$block.gds || exit 1; done
 
 # Write the benches' nodesets from a load sweep of the whole reference at each corner. Each sweep
@@ -116,9 +117,8 @@ extract: draw
 
 # Check each drawn block alone, then run the reference's tempco bench on the extracted blocks and on the
 # schematics. The reference simulates a block's extracted netlist only once LAYOUT_CONFIG gives it its layout key.
-layout: extract
-	@for block in $(DRAWN); do $(SIGNOFF) run signoff/$$block.toml -j $(CORES) || exit 1; done
-	@for block in $(DRAWN); do python3 layout/rules.py build/layout/$$block.gds || exit 1; done
+layout: BLOCK_JOBS = $(CORES)
+layout: blocks
 	@for block in $(DRAWN); do grep -q "layout = \"build/layout/$$block.gds\"" $(LAYOUT_CONFIG) || \
 	    echo "make layout: $(LAYOUT_CONFIG) gives $$block no layout, so the extracted run below simulates its schematic" >&2; done
 	$(SIGNOFF) sim $(LAYOUT_CONFIG) tempco --corner typ -j 1 --out build/layout/extracted

@@ -203,9 +203,9 @@ def core_states(folder):
     # Find the start-up's release, above which it stays off
     # A start-up that is off over the whole sweep releases below its lowest current
     on = np.nonzero(cn > supply / 2)[0]
-    if on.size and on[-1] == pct.size - 1:
-        raise BenchError("the start-up is still on at the end of the sweep")
     if on.size:
+        if on[-1] == pct.size - 1:
+            raise BenchError("the start-up is still on at the end of the sweep")
         release = float(pct[on[-1] + 1])
     else:
         release = float(pct[0])

@@ -58,16 +58,20 @@ optran 1 1 1 0 1u 0
 * Solve the closed loop at the corner's temperature, then walk it to state_temp
 * state_temp = 999 keeps the corner's temperature. An operating point always starts from the
 * nodesets of 27 C and fails far from there, so the loop is carried by a temperature sweep that
-* ends on state_temp, and every later analysis continues from the last solution.
-op
+* ends on state_temp; its first point is the closed loop at the corner's temperature.
 set corner_temp = $temp
+let walked = 0
 if state_temp < 999
   let span = state_temp - $corner_temp
   if abs(span) > 0
     let step = span / ceil(abs(span) / 13.4)
     dc temp $corner_temp $&state_temp $&step
     option temp = $&state_temp
+    let walked = 1
   end
+end
+if walked = 0
+  op
 end
 * Read the last point, a scalar when no walk ran
 let count = length(v(vg))
@@ -101,10 +105,27 @@ set top = $&top
 
 * Hold vg and carry it down to the bottom, then sweep up
 * 2 mV steps carry Newton's method across the start-up's release and the edges of core_ok.
+* Each sweep starts from an operating point of its own, so the circuit is built again before it
+* (reset): a second analysis of the built circuit costs about 30 s more, as ngspice evaluates the
+* temperature expressions of the 2,304 npn13G2 model cards again.
+reset
 alter rdrive = 1m
+if state_temp < 999
+  option temp = $&state_temp
+end
 dc vdrive $start $bottom -2m
+reset
+alter rdrive = 1m
+if state_temp < 999
+  option temp = $&state_temp
+end
 dc vdrive $bottom $knee 2m
 wrdata core_states_fine.txt v(vg) i(vdrive) i(vamp) v(vbg) @n.xsupport.xpx.nsg13_hv_pmos[ids] v(xsupport.cn) v(xsupport.qn) v(xsupport.ocn) v(core_ok)
+reset
+alter rdrive = 1m
+if state_temp < 999
+  option temp = $&state_temp
+end
 dc vdrive $coarse $top 10m
 wrdata core_states_coarse.txt v(vg) i(vdrive) i(vamp) v(vbg) @n.xsupport.xpx.nsg13_hv_pmos[ids] v(xsupport.cn) v(xsupport.qn) v(xsupport.ocn) v(core_ok)
 rusage time

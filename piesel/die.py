@@ -13,6 +13,7 @@ die is the same for each state.
 
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -35,15 +36,40 @@ TEMP_RANGE = (-40.0, 105.0)
 BEFORE_CONTEST = 6e-6  # the comparator's warm-up of 4 cycles at 1 MHz, and 2 us to spare
 DECIDED = 100e-9  # the comparator's decision after the strobe's rise, its second stage about 25 ns
 PAST_READY = 30e-6  # a choice transient's least run after ready, past the closing settle
+SAME_SUPPLY = 1e-3  # a transient's supply within 1 mV of the corner's counts as the DC die's supply
 PORTS = ("vref", "cmp", "core_ok_lv")
 UNIT_DEPTH = 5  # dots in xpiesel.xcore.x1x.xg1.xq1.t, a node inside a unit npn13G2
+# The terminals of the npn13G2 arrays never get a starting value. A unit npn13G2 held at a fixed
+# voltage of 0.30 to 0.42 V finds no operating point at 105 C by Newton's method alone, at any
+# tolerance (alone in a deck of its own, fast models), and with the arrays' terminals among the
+# nodesets every state of a fast die needed gmin stepping; left free, the arrays' nodes settle
+# with the rest (doc/failures/die-operating-points.rst).
+ARRAY_NODES = ("xpiesel.va", "xpiesel.vb", "xpiesel.xcore.vq")
 # ngspice's last resort after gmin and source stepping, a 10 us transient from zero: in the sign-off
 # run of 3bdc10b it ran in 44 of the 96 dies and brought none of them to an operating point. A step
 # size of 0 turns it off.
 NO_OPTRAN = "optran 1 1 1 0 1u 0"
-# Gmin or source stepping costs 20 to 55 s a state against 1 to 3 s from nodesets. At the fast corner
-# every state of a die needed it (about 1,400 s a die), so a die stops at its fourth stepped state
-# and counts as failed.
+# A state is the last point of a DC sweep that releases pins. Each starting value (the die's last
+# solution of the same kind, or the benches' nodesets) is a current PIN_GAIN (v(node) - volts)
+# into its node: 1 S at the sweep's first point, a decade less at each step, none at its last.
+# The first point is an operating point with the pinned nodes held near their values, and each
+# later point starts from the one before, so the state is reached by continuation. ngspice's own
+# .nodeset fixes its nodes until Newton's method converges with them fixed, and on this circuit's
+# 20,000 nodes each nodeset costs about 2.5 ms in every such iteration: the fast corner's closed
+# loop took 14.0 s and 26 iterations from 277 nodesets, and 1.1 s and 50 iterations released.
+RELEASE = "dc vrelax 0 9 1"
+RELEASE_POINTS = 10
+# A release in quarter decades, the next attempt when the decades' steps fail: at typ, seed 1, the
+# survivor's loop at 53 C stopped at the sixth point of the decades (1e-5 S), and gmin stepping then
+# took 5,684 iterations and 115 s.
+RELEASE_FINE = "dc vrelax 0 9 0.25"
+PIN_GAIN = "(v(relax) < 8.5 ? pow(10, -v(relax)) : 0)"
+# The closed loops of pairs 1 to 7 differ in their logic lines alone and run as one nested sweep,
+# vrelax inside vstate, each state starting from the one before: 9.8 s of analysis and a source at
+# typ, seed 1, against about 5.5 s a state one at a time (a reset and a release).
+# Each attempt may take gmin stepping at the release's first point; the last attempt, from the
+# shared starting values with source stepping too, may serve three states of a die, and a die that
+# needs it a fourth time stops and counts as failed.
 MAX_STEPPED = 3
 # Transient lengths of a choice die: the normal power-up, and the slow ramp with its early reset
 TRANSIENTS = {"normal": (10, 20, 370), "slow_ramp": (1000, 5, 1150)}
@@ -51,6 +77,10 @@ TRANSIENTS = {"normal": (10, 20, 370), "slow_ramp": (1000, 5, 1150)}
 
 class DieError(Exception):
     """A die whose simulation or measurement failed."""
+
+
+class BatchError(DieError):
+    """States of one sweep that found no solution together; they are solved one at a time instead."""
 
 
 def environment():
@@ -69,11 +99,10 @@ def environment():
         raise DieError(f"{missing.args[0]} is not set; run this through the sign-off tool") from None
 
 
-def dc_deck(corner, nodesets, shared=True):
+def dc_deck(corner, pins):
     """The reference with every logic line on its own source, a vg pin and an eaout hold.
 
-    nodesets is the die's own file. With shared, the benches' nodesets of the typical corner come
-    first and the die's file sets only the nodes that follow the logic lines.
+    pins is the die's file of starting values (pin_text()), released by the sweep of vrelax.
     """
     lines = ["piesel die, DC contests",
              f".include {corner['header']}",
@@ -96,15 +125,54 @@ def dc_deck(corner, nodesets, shared=True):
               "Rpin pin_src xpiesel.vg 1e15",
               "Vhold hold_mid xpiesel.vmid 0",
               "Rhold xpiesel.eaout hold_mid 1e15",
-              ""]
-    if shared:
-        lines.append(f".include {NODESETS}")
-    lines.append(f".include {nodesets}")
+              "",
+              "* The sweep that releases the starting values",
+              "Vrelax relax 0 0",
+              f".include {pins}"]
     # KLU as in the transient benches: with Sparse 1.3 an operating point took minutes, not seconds
     lines += [".param iload=0",
               ".option method=gear reltol=1e-4 klu",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def state_value(values):
+    """A B-source expression of v(state) that takes values[n] at state n."""
+    if len(values) == 1:
+        return f"{values[0]:.9g}"
+    points = ", ".join(f"{number}, {value:.9g}" for number, value in enumerate(values))
+    return f"pwl(v(state), {points})"
+
+
+def batch_deck(corner, pins, levels_list, pin, vdd):
+    """The DC deck for states that differ in their logic lines, set by vstate.
+
+    A line that changes between the states is a B-source of v(state); the vg pin, the eaout hold and
+    the supply are the same for every state.
+    """
+    lines = dc_deck(corner, pins).splitlines()
+    out = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower().startswith("vctl"):
+            number = int(words[0][4:])
+            levels = [levels[number] for levels in levels_list]
+            if len(set(levels)) > 1:
+                line = f"Bctl{number} ctl_src{number} 0 V = {state_value(levels)}"
+            else:
+                line = f"Vctl{number} ctl_src{number} 0 {levels[0]}"
+        elif words[:1] == ["Vpin"]:
+            line = f"Vpin pin_src 0 {0 if pin is None else pin}"
+        elif words[:1] == ["Rpin"]:
+            line = f"Rpin pin_src xpiesel.vg {'1e15' if pin is None else '1'}"
+        elif words[:1] == ["Rhold"]:
+            line = f"Rhold xpiesel.eaout hold_mid {'1e15' if pin is None else '1e-3'}"
+        elif words[:1] == ["Vsupply"]:
+            line = f"Vsupply vdd_src 0 {vdd:.6g}"
+        elif words[:1] == ["Vrelax"]:
+            out.append("Vstate state 0 0")
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
 def logic_nodes(levels, vdd, vdd_logic):
@@ -136,6 +204,47 @@ def bank_nodes(levels, solution):
     return nodes
 
 
+def _branch_holds(condition, vdd_logic):
+    """Whether a .if or .elseif condition of the benches' nodesets, (vdd_logic < x) or (vdd_logic > x), holds."""
+    match = re.fullmatch(r"\(\s*vdd_logic\s*([<>])\s*([0-9.]+)\s*\)", condition.strip())
+    if not match:
+        raise DieError(f"unread condition in the benches' nodesets: {condition}")
+    limit = float(match.group(2))
+    return vdd_logic < limit if match.group(1) == "<" else vdd_logic > limit
+
+
+def _volts(value, vdd):
+    """A nodeset value of the benches' file: a number or {vdd - a - b*iload}, at no load."""
+    text = value.strip("{}").replace("vdd", repr(vdd)).replace("iload", "0")
+    if not re.fullmatch(r"[0-9.eE+\-* ]+", text):
+        raise DieError(f"unread nodeset value in the benches' nodesets: {value}")
+    return float(eval(text, {"__builtins__": {}}))  # digits and + - * only, checked above
+
+
+def shared_starts(text, vdd, vdd_logic):
+    """The benches' nodesets for this corner's branch as {node: volts}, without the arrays' terminals."""
+    nodes, taking, taken = {}, True, False
+    for line in text.splitlines():
+        words = line.split(None, 1)
+        keyword = words[0].lower() if words else ""
+        if keyword in (".if", ".elseif"):
+            if keyword == ".if":
+                taken = False
+            taking = not taken and _branch_holds(words[1], vdd_logic)
+            taken = taken or taking
+        elif keyword == ".else":
+            taking, taken = not taken, True
+        elif keyword == ".endif":
+            taking = True
+        elif taking and keyword in (".nodeset", "+"):
+            for name, value in re.findall(r"v\(([^)]+)\)=(\S+)", line):
+                if name not in ARRAY_NODES:
+                    nodes[name] = _volts(value, vdd)
+    if not nodes:
+        raise DieError("the benches' nodesets hold no node for this corner")
+    return nodes
+
+
 def kept_node(name):
     """A node worth a nodeset: a port, or a node of the reference above its unit transistors.
 
@@ -143,14 +252,20 @@ def kept_node(name):
     iteration, and every nodeset costs a pass over all nodes in each loading of the first iterations:
     with them the contest operating point took 81 s instead of 5 s at 16 iterations.
     """
+    if name in ARRAY_NODES:
+        return False
     return name in PORTS or name.startswith("xpiesel.") and name.count(".") < UNIT_DEPTH
 
 
-def nodeset_text(nodes):
-    entries = [f"v({name})={volts:.9g}" for name, volts in sorted(nodes.items())]
-    lines = ["* Nodesets of this die, written by piesel.die for its next operating point",
-             ".nodeset " + " ".join(entries[:4])]
-    lines += ["+ " + " ".join(entries[start:start + 4]) for start in range(4, len(entries), 4)]
+def pin_text(nodes):
+    """Each starting value as a current PIN_GAIN (v(node) - volts) into its node.
+
+    Each value is a source of its own, vstartN, so that a later state alters it after a reset.
+    """
+    lines = ["* Starting values of this die's states, written by piesel.die, released by the sweep of vrelax"]
+    for number, (name, volts) in enumerate(sorted(nodes.items())):
+        lines += [f"Vstart{number} start{number} 0 {volts:.9g}",
+                  f"Bstart{number} {name} 0 I = {PIN_GAIN} * (v({name}) - v(start{number}))"]
     return "\n".join(lines) + "\n"
 
 
@@ -188,19 +303,16 @@ def temperature_points(start, low=TEMP_RANGE[0], high=TEMP_RANGE[1], step=TEMP_S
 class Die:
     """The DC die in one ngspice instance.
 
-    Every state (logic lines, pin, temperature) is solved as an operating point after the deck is
-    sourced again with nodesets for that state: an operating point after an alter starts from the
-    deck's nodesets, and nodesets of another state (a pair on the folds, the loop open) send Newton's
-    method into gmin stepping or into the core's high-current state. Each state tries in turn:
-    nodesets from this die's last solution of the same kind, the benches' shared nodesets of the
-    typical corner, and then gmin and source stepping from the shared nodesets. An attempt that
-    fails goes behind the others for the rest of the die, since it tends to fail again there (at the
-    fast corner the die's own nodesets failed in every state of one die while the shared ones held).
-    A state that differs from the loaded one in its temperature alone is first tried on the deck as
-    it is loaded. The seed draws the same die at every load.
+    Every state (logic lines, pin, temperature) is solved by the sweep that releases its starting
+    values (RELEASE), after the deck is sourced again with pins for that state: a DC analysis after
+    an alter starts from the deck's pins, and starting values of another state (a pair on the folds,
+    the loop open) send Newton's method into gmin stepping or into the core's high-current state.
+    Each state tries in turn: starting values from this die's last solution of the same kind, the
+    same released in finer steps, the benches' shared nodesets of its corner, and then gmin and
+    source stepping from the shared ones. The seed draws the same die at every load.
     """
 
-    ATTEMPTS = ("own", "shared", "stepping")
+    ATTEMPTS = ("own", "fine", "shared", "stepping")
 
     def __init__(self, corner):
         self.corner = corner
@@ -209,87 +321,160 @@ class Die:
         self.spice.load_osdi(corner["pdk_root"])
         self.spice.command("set num_threads=1")
         self.spice.command(NO_OPTRAN)
-        self.nodesets = folder / "die_nodesets.inc"
-        self.decks = {"own": folder / "die.sp", "shared": folder / "die_shared.sp"}
-        self.decks["own"].write_text(dc_deck(corner, self.nodesets, shared=False))
-        self.decks["shared"].write_text(dc_deck(corner, self.nodesets, shared=True))
+        self.pins = folder / "die_pins.inc"
+        self.shared = shared_starts(NODESETS.read_text(), corner["vdd"], corner["vdd_logic"])
+        self.deck = folder / "die.sp"
+        self.deck.write_text(dc_deck(corner, self.pins))
         self.solutions = {}
         self.log = []
         self.temp = corner["temp"]
-        self.order = list(self.ATTEMPTS)
-        self.loaded = None
+        self.vdd = corner["vdd"]
         self.stepped = 0
+        self.pinned = []
+        self.latest = {}
+        self.sourced = None
 
     def load(self, attempt, levels, pin, kind):
-        """Source the deck with nodesets for this attempt, then drive the lines, the pin and the temperature."""
-        nodes = {}
+        """Set the pins for this attempt, then drive the lines, the pin, the supply and the temperature.
+
+        A second analysis of a loaded deck costs about 30 s more than the first, as ngspice evaluates
+        the temperature expressions of the 2,304 npn13G2 model cards again (a model changed after
+        set-up). So the circuit is built again from the parsed deck before each state (reset, about
+        4 s), or sourced again (about 6 s) when a node needs a pin that the deck does not have yet,
+        and every value is set again after that.
+        """
         solution = self.solutions.get(kind) or self.solutions.get("loop")
-        if attempt == "own" and solution:
-            nodes.update({name: volts for name, volts in solution.items() if kept_node(name)})
+        if attempt in ("own", "fine") and solution:
+            nodes = {name: volts for name, volts in solution.items() if kept_node(name)}
+        else:
+            nodes = dict(self.shared)
         nodes.update(logic_nodes(levels, self.corner["vdd"], self.corner["vdd_logic"]))
         if solution:
             nodes.update(bank_nodes(levels, solution))
         if pin is not None:
             nodes["xpiesel.vg"] = pin
-        self.nodesets.write_text(nodeset_text(nodes))
+        # A pin that this attempt gives no value keeps the die's last solution
+        for name in self.pinned:
+            if name not in nodes and name in self.latest:
+                nodes[name] = self.latest[name]
+
         self.spice.command("destroy all")
-        self.spice.command("remcirc")
-        self.spice.command(f"source {self.decks['own' if attempt == 'own' else 'shared']}")
+        if self.sourced == "single" and set(nodes) <= set(self.pinned):
+            self.spice.command("reset")
+        else:
+            self.pinned = sorted(set(nodes) | set(self.pinned))
+            missing = [name for name in self.pinned if name not in nodes]
+            if missing:
+                raise DieError(f"no starting value for {', '.join(missing[:3])}")
+            self.pins.write_text(pin_text({name: nodes[name] for name in self.pinned}))
+            self.spice.command("remcirc")
+            self.spice.command(f"source {self.deck}")
+            self.sourced = "single"
+        for number, name in enumerate(self.pinned):
+            self.spice.command(f"alter vstart{number} dc = {nodes[name]:.9g}")
         for line, level in enumerate(levels):
-            if level:
-                self.spice.command(f"alter vctl{line} dc = {level}")
-        if pin is not None:
-            self.spice.command(f"alter vpin dc = {pin}")
-            self.spice.command("alter rpin = 1")
-            self.spice.command("alter rhold = 1e-3")
-        if self.temp != self.corner["temp"]:
-            self.spice.command(f"option temp = {self.temp:.6g}")
-        count = 1 if attempt == "stepping" else 0
-        self.spice.command(f"option gminsteps={count}")
-        self.spice.command(f"option srcsteps={count}")
-        self.loaded = (tuple(levels), pin)
+            self.spice.command(f"alter vctl{line} dc = {level}")
+        self.spice.command(f"alter vpin dc = {0 if pin is None else pin}")
+        self.spice.command(f"alter rpin = {'1e15' if pin is None else '1'}")
+        self.spice.command(f"alter rhold = {'1e15' if pin is None else '1e-3'}")
+        self.spice.command(f"alter vsupply dc = {self.vdd:.6g}")
+        self.spice.command(f"option temp = {self.temp:.6g}")
+        # Gmin stepping where Newton's method alone misses the first point: on fast die 2 of seed 1 every
+        # pinned first point failed by Newton's method alone (own, finer and shared starting values,
+        # about 5 s each) and took 6 s with gmin stepping. Source stepping is the last attempt's alone.
+        self.spice.command("option gminsteps=1")
+        self.spice.command(f"option srcsteps={1 if attempt == 'stepping' else 0}")
 
     def solve(self, what, levels, pin=None, kind="loop"):
         """Solve one state by the first attempt that converges; keeps the solution under kind."""
         errors = []
-        attempts = list(self.order)
-        if self.loaded == (tuple(levels), pin):
-            attempts.insert(0, "loaded")
-        for attempt in attempts:
-            if attempt == "own" and not self.solutions:
+        for attempt in self.ATTEMPTS:
+            if attempt in ("own", "fine") and not self.solutions:
                 continue
-            if attempt == "loaded":
-                # A new temperature alone keeps the deck and its nodesets: sourcing it again costs twice
-                # the operating point
-                self.spice.command(f"option temp = {self.temp:.6g}")
-                self.spice.command("option gminsteps=0")
-                self.spice.command("option srcsteps=0")
-            elif attempt == "stepping" and self.stepped >= MAX_STEPPED:
-                errors.append(f"stepping: {MAX_STEPPED} states of this die already needed gmin or source "
-                              "stepping, the most that a die may")
+            if attempt == "stepping" and self.stepped >= MAX_STEPPED:
+                errors.append(f"stepping: {MAX_STEPPED} states of this die already needed the last attempt,"
+                              " the most that a die may")
                 break
-            else:
-                self.load(attempt, levels, pin, kind)
+            self.load(attempt, levels, pin, kind)
             if attempt == "stepping":
                 self.stepped += 1
             before = self.spice.iterations()
             started = time.process_time()
             try:
-                self.spice.command("op")
+                self.spice.command(RELEASE_FINE if attempt == "fine" else RELEASE)
             except SpiceError as error:
                 errors.append(f"{attempt}: {error}")
-                if attempt in ("own", "shared"):
-                    self.order.remove(attempt)
-                    self.order.insert(self.order.index("stepping"), attempt)
                 continue
             iterations = self.spice.iterations() - before
             self.log.append((what, attempt, iterations))
-            note = "" if attempt != "stepping" else " (gmin or source stepping)"
-            print(f"{what}: {attempt} nodesets, {iterations} iterations, "
+            note = "" if attempt != "stepping" else " (source stepping allowed)"
+            print(f"{what}: {attempt} starting values, {iterations} iterations, "
                   f"{time.process_time() - started:.1f} s{note}", flush=True)
-            self.solutions[kind] = self.spice.node_voltages()
+            self.solutions[kind] = self.latest = self.spice.node_voltages()
             return
         raise DieError(f"{what} found no operating point: " + "; ".join(errors))
+
+    def solve_batch(self, what, levels_list, pin=None, kind="loop"):
+        """Solve states that differ in their logic lines as one nested sweep; returns each state's point.
+
+        The pins hold the nodes that the states share; the nodes that follow the logic lines are left
+        free, since their values differ from state to state. Raises BatchError when neither the own
+        nor the shared starting values converge, and the caller then solves the states one at a time.
+        """
+        solution = self.solutions.get(kind) or self.solutions.get("loop")
+        vdd, vdd_logic = self.corner["vdd"], self.corner["vdd_logic"]
+        states = []
+        for levels in levels_list:
+            nodes = logic_nodes(levels, vdd, vdd_logic)
+            if solution:
+                nodes.update(bank_nodes(levels, solution))
+            states.append(nodes)
+        varying = {name for name in states[0] if len({round(state[name], 9) for state in states}) > 1}
+        errors = []
+        for attempt in ("own", "shared"):
+            if attempt == "own" and not solution:
+                continue
+            if attempt == "own":
+                nodes = {name: volts for name, volts in solution.items() if kept_node(name)}
+            else:
+                nodes = dict(self.shared)
+            nodes.update(states[0])
+            for name in varying:
+                nodes.pop(name, None)
+            if pin is not None:
+                nodes["xpiesel.vg"] = pin
+            self.pins.write_text(pin_text(nodes))
+            deck = self.corner["folder"] / "die_batch.sp"
+            deck.write_text(batch_deck(self.corner, self.pins, levels_list, pin, self.vdd))
+            self.spice.command("destroy all")
+            self.spice.command("remcirc")
+            self.spice.command(f"source {deck}")
+            self.sourced = "batch"
+            self.spice.command(f"option temp = {self.temp:.6g}")
+            self.spice.command("option gminsteps=1")
+            self.spice.command("option srcsteps=0")
+            sweep = RELEASE if len(levels_list) == 1 else f"{RELEASE} vstate 0 {len(levels_list) - 1} 1"
+            before = self.spice.iterations()
+            started = time.process_time()
+            try:
+                self.spice.command(sweep)
+            except SpiceError as error:
+                errors.append(f"{attempt}: {error}")
+                continue
+            iterations = self.spice.iterations() - before
+            self.log.append((what, attempt, iterations))
+            print(f"{what}: {len(levels_list)} states in one sweep, {attempt} starting values, "
+                  f"{iterations} iterations, {time.process_time() - started:.1f} s", flush=True)
+            self.solutions[kind] = self.latest = self.spice.node_voltages()
+            return [number * RELEASE_POINTS + RELEASE_POINTS - 1 for number in range(len(levels_list))]
+        raise BatchError(f"{what} found no solution as one sweep: " + "; ".join(errors))
+
+    def at(self, name, index):
+        """A vector of the last sweep at one point."""
+        values = self.spice.vector(name)
+        if index >= len(values):
+            raise DieError(f"{name} has {len(values)} points, not {index + 1}")
+        return values[index]
 
     def core_ratio(self):
         """The core's current over its design value, read as vbg over 600 mV.
@@ -298,10 +483,10 @@ class Die:
         """
         return self.spice.value("v(xpiesel.vbg)") / TARGET
 
-    def check_core(self, where):
+    def check_core(self, where, ratio=None):
         """Fail a state whose core rests below 90% or above 110% of its design current."""
         try:
-            check_core(self.core_ratio())
+            check_core(self.core_ratio() if ratio is None else ratio)
         except BenchError as error:
             raise DieError(f"{error} {where}") from None
 
@@ -317,8 +502,31 @@ class Die:
                 "offset_mv": 1e3 * (self.spice.value("v(xpiesel.va)") - self.spice.value("v(xpiesel.vb)")),
                 "vg": self.spice.value("v(xpiesel.vg)")}
 
+    def closed_loops(self, pairs):
+        """Each pair in the loop at the corner's temperature, as one sweep, or one at a time where that fails."""
+        self.temp = self.corner["temp"]
+        levels_list = [levels_for(self.corner["vdd_logic"], (pair,)) for pair in pairs]
+        try:
+            indices = self.solve_batch(f"pairs {', '.join(map(str, pairs))} in the loop at {self.temp:g} C",
+                                       levels_list)
+        except BatchError as error:
+            print(f"note: {error}; one state at a time", flush=True)
+            return [self.closed_loop(pair) for pair in pairs]
+        loops = []
+        for pair, index in zip(pairs, indices):
+            self.check_core(f"with pair {pair} in the loop at {self.temp:g} C",
+                            self.at("xpiesel.vbg", index) / TARGET)
+            loops.append({"vref": self.at("vref", index),
+                          "offset_mv": 1e3 * (self.at("xpiesel.va", index) - self.at("xpiesel.vb", index)),
+                          "vg": self.at("xpiesel.vg", index)})
+        return loops
+
     def contest(self, a, b, vg):
-        """Both phases of a contest as operating points; returns i1, i2 and the gm of a and b."""
+        """Both phases of a contest, one state at a time; returns i1, i2 and the gm of a and b.
+
+        The two phases as one sweep gave the same currents but cost as much as the two states (a
+        source and 5.8 s of analysis against two resets and 1.1 s each, typical corner, seed 1).
+        """
         self.temp = self.corner["temp"]
         high = self.corner["vdd_logic"]
         currents, gm = [], {}
@@ -406,7 +614,8 @@ def selection_loss_mv(survivor, offsets_mv):
 def dc_die(corner, full=True):
     """Forced pair, contests, survivor; with full, every pair in the loop and the survivor over temperature.
 
-    A choice die needs only the contests and the survivor.
+    A choice die needs only the contests and the survivor. Returns the figures, the contest records,
+    the forced pair's closed loop and the die, still loaded.
     """
     die = Die(corner)
     forced = die.closed_loop(0)
@@ -417,10 +626,10 @@ def dc_die(corner, full=True):
     figures.update({"survivor": survivor, "margin_mv": 1e3 * min(record["margin"] for record in records)})
     if not full:
         figures["survivor_offset_mv"] = die.closed_loop(survivor)["offset_mv"]
-        return figures, records, forced
+        return figures, records, forced, die
 
     # Put every pair in the loop
-    loops = [forced] + [die.closed_loop(pair) for pair in range(1, PAIRS)]
+    loops = [forced] + die.closed_loops(list(range(1, PAIRS)))
     offsets = [loop["offset_mv"] for loop in loops]
     for pair, loop in enumerate(loops):
         print(f"pair {pair} in the loop: vref {1e3 * loop['vref']:.4f} mV, offset {loop['offset_mv']:.4f} mV")
@@ -428,9 +637,10 @@ def dc_die(corner, full=True):
     for pair, rest in rests.items():
         print(f"rest of the amplifier from pair {pair} at B: {rest:.4f} mV")
 
-    # Step the survivor over temperature, starting from its own closed loop
-    if survivor != PAIRS - 1:
-        die.closed_loop(survivor)
+    # Step the survivor over temperature, starting from its own closed loop solved alone: started from
+    # the nested sweep's point instead, the temperature points needed the finer release or stepping
+    # far more often (typ, seed 1: 4 fine releases and a stepped point at 92 C, against none)
+    die.closed_loop(survivor)
     temps, volts = die.over_temperature(survivor, loops[survivor]["vref"])
     for temp, volt in zip(temps, volts):
         print(f"survivor {survivor} at {temp:.1f} C: vref {1e3 * volt:.4f} mV")
@@ -442,8 +652,9 @@ def dc_die(corner, full=True):
         "best_offset_mv": min(offsets, key=abs),
     })
     stepped = sum(attempt == "stepping" for _, attempt, _ in die.log)
-    print(f"note: {len(die.log)} operating points, {stepped} of them with gmin or source stepping")
-    return figures, records, forced
+    print(f"note: {len(die.log)} states, {stepped} of them from the last attempt (shared starting values, "
+          "source stepping allowed)")
+    return figures, records, forced, die
 
 
 def transient_deck(corner, ramp_us, rst_us, tstop_us):
@@ -497,13 +708,14 @@ def transient_contests(folder):
 
 
 def forced_vref(folder):
-    """The transient's vref with pair 0 in the loop, before the comparator's warm-up.
+    """The transient's vref with pair 0 in the loop, before the comparator's warm-up, and v(vdd) there.
 
     The logic turns the comparator on CMP_WARMUP_CYCLES (4 us) before the first contest, and that
     moves vref by about 0.2 mV, so the sample is taken BEFORE_CONTEST ahead of the first contest.
+    On the 1 ms ramp the supply still rises there.
     """
     t, columns = read_transient(folder / "powerup.txt", 13)
-    vref, contest = columns[0], columns[4]
+    vref, vdd, contest = columns[0], columns[1], columns[4]
     high = contest.max()
     if high < 0.5:
         raise DieError("no contest in the transient")
@@ -511,12 +723,12 @@ def forced_vref(folder):
     before = np.nonzero(t <= first - BEFORE_CONTEST)[0]
     if before.size == 0:
         raise DieError(f"no point {1e6 * BEFORE_CONTEST:g} us before the first contest")
-    return float(vref[before[-1]])
+    return float(vref[before[-1]]), float(vdd[before[-1]])
 
 
 def choice(corner, transient="normal"):
     """DC contests and the whole-circuit transient of the same die."""
-    figures, records, forced = dc_die(corner, full=False)
+    figures, records, forced, die = dc_die(corner, full=False)
 
     # Run the transient in its own ngspice, with the same header and so the same draw
     deck = corner["folder"] / "transient.sp"
@@ -528,11 +740,21 @@ def choice(corner, transient="normal"):
         raise DieError(f"ready rises at {measured['ready_us']:.1f} us, less than "
                        f"{1e6 * PAST_READY:g} us before the transient's end at {tstop_us} us")
 
-    forced_transient = forced_vref(corner["folder"])
-    drift = 1e3 * (forced_transient - forced["vref"])
-    print(f"forced pair vref: DC {1e3 * forced['vref']:.4f} mV, transient {1e3 * forced_transient:.4f} mV")
+    forced_transient, sampled_vdd = forced_vref(corner["folder"])
+    if abs(sampled_vdd - corner["vdd"]) <= SAME_SUPPLY:
+        what, dc_value, transient_value = "forced pair", forced["vref"], forced_transient
+    else:
+        # On the slow ramp the forced pair is sampled while the supply still rises, and the rise itself
+        # moves vref: seed 1's typical die read 605.684 mV there against 605.436 mV in DC at the same
+        # 2.782 V. The same die is shown at the end instead, the transient's chosen pair in the loop at
+        # the corner's supply against the mean VREF of the transient's last 20 us.
+        chosen = int(measured["chosen_pair"])
+        what, dc_value = f"pair {chosen} at the end", die.closed_loop(chosen)["vref"]
+        transient_value = 1e-3 * measured["vref_mv"]
+    drift = 1e3 * (transient_value - dc_value)
+    print(f"{what}: vref in DC {1e3 * dc_value:.4f} mV, transient {1e3 * transient_value:.4f} mV")
     if abs(drift) > 0.1:
-        raise DieError(f"the transient's forced-pair vref differs from DC by {drift:.3f} mV, "
+        raise DieError(f"the transient's vref of the {what} differs from DC by {drift:.3f} mV, "
                        "so the two decks drew different dies")
 
     # Compare the choices

@@ -89,12 +89,12 @@ class Ngspice:
         return printed
 
     def value(self, expression, name="probe_value"):
-        """Evaluate an expression of the last analysis into one real number."""
+        """Evaluate an expression of the last analysis into one real number, at its last point."""
         self.command(f"let {name} = {expression}")
         info = self.library.ngGet_Vec_Info(name.encode())
         if not info or info.contents.length < 1 or not info.contents.real:
             raise SpiceError(f"{expression} has no real value")
-        return float(info.contents.real[0])
+        return float(info.contents.real[info.contents.length - 1])
 
     def vector(self, name):
         """Return a real vector of the current plot as a list."""

@@ -3,14 +3,16 @@
 from pathlib import Path
 
 import numpy as np
+import re
+
 import pytest
 
-from piesel.die import (MAX_STEPPED, ROOT, Die, DieError, contests, dc_deck, levels_for, rest_offsets_mv, selection_loss_mv,
+from piesel.die import (MAX_STEPPED, RELEASE, RELEASE_FINE, ROOT, Die, DieError, contests, dc_deck, levels_for, rest_offsets_mv, selection_loss_mv,
                         temperature_points, transient_contests, transient_deck)
 from piesel.post import BenchError
 from piesel.selection import margin, rule_from_offsets
 
-CORNER = {"header": "/corner/header.spice", "netlist": "/corner/cells.spice", "folder": None,
+CORNER = {"header": "/corner/header.spice", "netlist": "/corner/cells.spice", "folder": Path("/die"),
           "temp": 27.0, "vdd_logic": 1.2, "pdk_root": "/pdk"}
 POWERUP = ROOT / "benches" / "powerup.sp"
 GM = 20e-6
@@ -37,16 +39,27 @@ def instance(text, name):
 
 # DC deck
 
-@pytest.mark.parametrize("shared", [True, False])
-def test_dc_deck_title_and_includes(shared):
-    lines = dc_deck(CORNER, "/die/nodesets.inc", shared).splitlines()
+def test_dc_deck_title_and_includes():
+    lines = dc_deck(CORNER, "/die/die_pins.inc").splitlines()
     assert lines[0] == "piesel die, DC contests"
     assert lines[-1] == ".end"
     includes = [line.split(None, 1)[1] for line in lines if line.startswith(".include")]
     expected = ["/corner/header.spice", "/corner/cells.spice", str(ROOT / "cells" / "piesel.spice")]
-    expected += [str(ROOT / "benches" / "nodesets_top.inc")] if shared else []
-    assert includes == expected + ["/die/nodesets.inc"]
-    assert all(Path(path).is_file() for path in includes[2:-1])
+    assert includes == expected + ["/die/die_pins.inc"]
+    assert Path(includes[2]).is_file()
+    assert "Vrelax relax 0 0" in lines and RELEASE.split()[1] == "vrelax"
+
+
+def test_pins_hold_each_node_at_first_and_let_go_at_the_last_point():
+    from piesel.die import PIN_GAIN, pin_text
+    lines = pin_text({"xpiesel.vg": 2.16, "vref": 0.6}).splitlines()
+    assert lines[0].startswith("*")
+    assert lines[1:] == ["Vstart0 start0 0 0.6", f"Bstart0 vref 0 I = {PIN_GAIN} * (v(vref) - v(start0))",
+                         "Vstart1 start1 0 2.16", f"Bstart1 xpiesel.vg 0 I = {PIN_GAIN} * (v(xpiesel.vg) - v(start1))"]
+    gain = lambda relax: eval(PIN_GAIN.replace("v(relax)", str(relax)).replace(" ? ", " and ").replace(" : ", " or "))
+    start, stop, step = (float(word) for word in RELEASE.split()[2:])
+    assert (start, step) == (0.0, 1.0)
+    assert gain(start) == 1.0 and gain(stop - 1) == pytest.approx(1e-8) and gain(stop) == 0
 
 
 def test_dc_deck_reference_matches_transient():
@@ -342,7 +355,17 @@ def forced_record(wrdata, warmup_step=0.25e-3):
 def test_forced_vref_is_taken_before_the_comparator_warms_up(tmp_path, wrdata):
     from piesel.die import forced_vref
     forced_record(wrdata)
-    assert forced_vref(tmp_path) == pytest.approx(0.6, abs=1e-9)
+    assert forced_vref(tmp_path)[0] == pytest.approx(0.6, abs=1e-9)
+
+
+def test_forced_vref_reads_the_supply_at_its_sample(tmp_path, wrdata):
+    from piesel.die import forced_vref
+    t = np.arange(0.0, 160e-6, 0.5e-6)
+    columns = [np.full_like(t, 0.6), 2.7 + 1e3 * t] + [np.zeros_like(t)] * 11
+    columns[4] = np.where(t >= 142.5e-6, 1.2, 0.0)
+    wrdata("powerup.txt", t, *columns)
+    vref, vdd = forced_vref(tmp_path)
+    assert vref == pytest.approx(0.6) and vdd == pytest.approx(2.7 + 136.5e-3, abs=1e-3)
 
 
 def test_forced_vref_without_a_contest_fails(tmp_path, wrdata):
@@ -391,66 +414,85 @@ def test_batch_fails_on_a_nonzero_exit(tmp_path, monkeypatch):
 # Solving a state
 
 class LadderSpice:
-    """Stands in for ngspice: op fails for the attempts listed, by the deck sourced last."""
+    """Stands in for ngspice: the release fails for the attempts listed.
 
-    def __init__(self, failing):
+    The attempt is told apart by the starting value of xpiesel.shared_marker: 1 from the shared
+    values, 0.5 from the die's own solution.
+    """
+
+    def __init__(self, failing, pins):
         self.failing = failing
+        self.pins = pins
         self.commands = []
-        self.deck = None
+        self.marker = None
+        self.index = None
 
     def command(self, text):
         from piesel.ngshared import SpiceError
         self.commands.append(text)
         if text.startswith("source "):
-            self.deck = text.split()[1]
-        if text == "op":
-            attempt = "own" if self.deck.endswith("die.sp") else "shared"
-            stepping = "option gminsteps=1" in self.commands[-3:]
+            for line in self.pins.read_text().splitlines():
+                match = re.match(r"Bstart(\d+) xpiesel.shared_marker ", line)
+                if match:
+                    self.index = match.group(1)
+            self.marker = re.search(rf"^Vstart{self.index} \S+ 0 (\S+)$", self.pins.read_text(), re.M).group(1)
+        match = re.fullmatch(r"alter vstart(\d+) dc = (\S+)", text)
+        if match and match.group(1) == self.index:
+            self.marker = match.group(2)
+        if text in (RELEASE, RELEASE_FINE):
+            attempt = "shared" if float(self.marker) == 1.0 else "fine" if text == RELEASE_FINE else "own"
+            stepping = "option srcsteps=1" in self.commands[-3:]
             if (attempt, stepping) in self.failing:
-                raise SpiceError("'op' failed: Error: The operating point could not be simulated successfully.")
+                raise SpiceError(f"'{RELEASE}' failed: Error: The operating point could not be simulated successfully.")
         return []
 
     def iterations(self):
         return 0
 
     def node_voltages(self):
-        return {"xpiesel.fold_a": 0.95, "xpiesel.fold_b": 0.95, "xpiesel.tail": 1.5, "xpiesel.va": 0.55}
+        return {"xpiesel.fold_a": 0.95, "xpiesel.fold_b": 0.95, "xpiesel.tail": 1.5, "xpiesel.va": 0.55,
+                "xpiesel.shared_marker": 0.5, "xpiesel.vg": 2.2}
 
 
 def ladder_die(tmp_path, failing, solved=True):
     die = Die.__new__(Die)
     die.corner = dict(CORNER, folder=tmp_path, vdd=3.3)
-    die.spice = LadderSpice(failing)
-    die.nodesets = tmp_path / "die_nodesets.inc"
-    die.decks = {"own": tmp_path / "die.sp", "shared": tmp_path / "die_shared.sp"}
-    die.solutions = {"loop": {"xpiesel.fold_a": 0.95, "xpiesel.fold_b": 0.95, "xpiesel.tail": 1.5}} if solved else {}
+    die.pins = tmp_path / "die_pins.inc"
+    die.spice = LadderSpice(failing, die.pins)
+    die.deck = tmp_path / "die.sp"
+    die.shared = {"xpiesel.shared_marker": 1.0, "xpiesel.vg": 2.1}
+    solution = die.spice.node_voltages()
+    die.solutions = {"loop": solution, "latest": solution} if solved else {}
     die.log = []
     die.temp = 27.0
-    die.order = list(Die.ATTEMPTS)
-    die.loaded = None
+    die.vdd = 3.3
     die.stepped = 0
+    die.pinned = []
+    die.latest = solution if solved else {}
+    die.sourced = None
     return die
 
 
 @pytest.mark.parametrize("failing, used", [
     (set(), "own"),
-    ({("own", False)}, "shared"),
-    ({("own", False), ("shared", False)}, "stepping"),
+    ({("own", False)}, "fine"),
+    ({("own", False), ("fine", False)}, "shared"),
+    ({("own", False), ("fine", False), ("shared", False)}, "stepping"),
 ])
 def test_solve_takes_the_first_attempt_that_converges(tmp_path, failing, used):
     die = ladder_die(tmp_path, failing)
     die.solve("pair 2 in the loop", levels_for(1.2, (2,)))
     assert die.log == [("pair 2 in the loop", used, 0)]
-    assert die.spice.commands.count("op") == 1 + len(failing)
+    releases = [command for command in die.spice.commands if command in (RELEASE, RELEASE_FINE)]
+    assert len(releases) == 1 + len(failing)
 
 
-def test_solve_puts_a_failed_attempt_behind_for_the_next_state(tmp_path):
+def test_solve_keeps_its_order_of_attempts_after_a_failure(tmp_path):
     die = ladder_die(tmp_path, {("own", False)})
     die.solve("pair 1 in the loop", levels_for(1.2, (1,)))
     die.spice.failing = set()
     die.solve("pair 2 in the loop", levels_for(1.2, (2,)))
-    assert [entry[1] for entry in die.log] == ["shared", "shared"]
-    assert die.order == ["shared", "own", "stepping"]
+    assert [entry[1] for entry in die.log] == ["fine", "own"]
 
 
 def test_solve_without_a_solution_starts_from_the_shared_nodesets(tmp_path):
@@ -460,19 +502,19 @@ def test_solve_without_a_solution_starts_from_the_shared_nodesets(tmp_path):
 
 
 def test_solve_fails_as_a_die_when_every_attempt_fails(tmp_path):
-    die = ladder_die(tmp_path, {("own", False), ("shared", False), ("shared", True)})
+    die = ladder_die(tmp_path, {("own", False), ("fine", False), ("shared", False), ("shared", True)})
     with pytest.raises(DieError, match="contest 0 against 1, phase 1 found no operating point: own: .*"
-                                       "shared: .*stepping: "):
+                                       "fine: .*shared: .*stepping: "):
         die.solve("contest 0 against 1, phase 1", levels_for(1.2, (0, 1), (), True), pin=2.16, kind="contest")
 
 
 def test_solve_stops_a_die_past_its_stepped_states(tmp_path):
-    # Own and shared nodesets fail in every state, so each state needs stepping
-    die = ladder_die(tmp_path, {("own", False), ("shared", False)})
+    # Own and shared starting values fail in every state, so each state needs stepping
+    die = ladder_die(tmp_path, {("own", False), ("fine", False), ("shared", False)})
     for pair in range(MAX_STEPPED):
         die.solve(f"pair {pair} in the loop", levels_for(1.2, (pair,)))
     assert [entry[1] for entry in die.log] == ["stepping"] * MAX_STEPPED
-    with pytest.raises(DieError, match=f"{MAX_STEPPED} states of this die already needed gmin"):
+    with pytest.raises(DieError, match=f"{MAX_STEPPED} states of this die already needed the last attempt"):
         die.solve("pair 7 in the loop", levels_for(1.2, (7,)))
 
 
@@ -480,27 +522,30 @@ def test_solve_pins_vg_and_holds_eaout_in_a_contest(tmp_path):
     die = ladder_die(tmp_path, set())
     die.solve("contest", levels_for(1.2, (3, 5), (), True), pin=2.16, kind="contest")
     assert "alter vpin dc = 2.16" in die.spice.commands and "alter rhold = 1e-3" in die.spice.commands
-    assert "v(xpiesel.vg)=2.16" in die.nodesets.read_text()
+    number = die.pinned.index("xpiesel.vg")
+    assert f"alter vstart{number} dc = 2.16" in die.spice.commands
 
 
-def test_solve_keeps_the_deck_when_only_the_temperature_changes(tmp_path):
+def test_solve_resets_the_deck_and_sources_it_only_for_a_new_node(tmp_path):
     die = ladder_die(tmp_path, set())
     die.solve("pair 1 at 27 C", levels_for(1.2, (1,)))
+    die.solve("pair 2 at 27 C", levels_for(1.2, (2,)))
     die.temp = 40.0
-    die.solve("pair 1 at 40 C", levels_for(1.2, (1,)))
-    assert [entry[1] for entry in die.log] == ["own", "loaded"]
+    die.solve("pair 2 at 40 C", levels_for(1.2, (2,)))
+    assert [entry[1] for entry in die.log] == ["own", "own", "own"]
     assert sum(command.startswith("source") for command in die.spice.commands) == 1
-    assert die.spice.commands[-4:] == ["option temp = 40", "option gminsteps=0", "option srcsteps=0", "op"]
+    assert die.spice.commands.count("reset") == 2
+    tail = die.spice.commands[-30:]
+    assert "alter vctl1 dc = 0.0" in tail and "alter vctl2 dc = 1.2" in tail and "option temp = 40" in tail
+    assert die.spice.commands[-1] == RELEASE
 
 
-def test_solve_sources_the_deck_again_when_the_loaded_one_fails(tmp_path):
+def test_solve_releases_the_contest_pin_in_the_loop(tmp_path):
     die = ladder_die(tmp_path, set())
-    die.solve("pair 1 at 27 C", levels_for(1.2, (1,)))
-    die.spice.failing = {("own", False)}
-    die.temp = 40.0
-    die.solve("pair 1 at 40 C", levels_for(1.2, (1,)))
-    assert [entry[1] for entry in die.log] == ["own", "shared"]
-    assert die.order == ["shared", "own", "stepping"]
+    die.solve("contest", levels_for(1.2, (3, 5), (), True), pin=2.16, kind="contest")
+    die.solve("loop", levels_for(1.2, (3,)))
+    last = die.spice.commands[-9:]
+    assert "alter vpin dc = 0" in last and "alter rpin = 1e15" in last and "alter rhold = 1e15" in last
 
 
 def test_solve_sets_the_temperature_after_the_deck(tmp_path):
@@ -525,6 +570,9 @@ class StubDie:
         StubDie.calls.append(("loop", pair))
         return {"vref": 0.601 + 1e-4 * pair, "offset_mv": 0.2 * pair - 0.5, "vg": 2.16}
 
+    def closed_loops(self, pairs):
+        return [self.closed_loop(pair) for pair in pairs]
+
     def over_temperature(self, pair, at_corner):
         StubDie.calls.append(("temperature", pair))
         return [-40.0, 27.0, 105.0], [0.603, at_corner, 0.5985]
@@ -537,7 +585,7 @@ def test_dc_die_runs_every_pair_and_the_sweep_only_when_full(monkeypatch, full):
     monkeypatch.setattr("piesel.die.Die", StubDie)
     records = [{"b": 1, "i1": 2e-9, "i2": 1e-9, "gm_b": 1e-5, "margin": 2e-4}]
     monkeypatch.setattr("piesel.die.contests", lambda die, vg: (4, records))
-    figures, _, forced = dc_die(CORNER, full=full)
+    figures, _, forced, _ = dc_die(CORNER, full=full)
     assert figures["survivor"] == 4 and figures["margin_mv"] == pytest.approx(0.2) and forced["vref"] == 0.601
     assert figures["survivor_offset_mv"] == pytest.approx(0.3)
     if full:
@@ -550,3 +598,128 @@ def test_dc_die_runs_every_pair_and_the_sweep_only_when_full(monkeypatch, full):
     else:
         assert StubDie.calls == [("loop", 0), ("loop", 4)]
         assert "vref_error_pct" not in figures and "selection_loss_mv" not in figures
+
+
+# The arrays' terminals get no nodeset
+
+@pytest.mark.parametrize("name", ["xpiesel.va", "xpiesel.vb", "xpiesel.xcore.vq"])
+def test_array_terminals_are_never_kept(name):
+    from piesel.die import kept_node
+    assert not kept_node(name)
+
+
+SHARED_TEXT = """* Nodesets
+.if (vdd_logic < 1.14)
+.nodeset v(xpiesel.va)=0.4 v(xpiesel.vg)=1.9
+.elseif (vdd_logic > 1.26)
+.nodeset v(xpiesel.va)=0.4 v(xpiesel.vg)={vdd-1.2608} v(xpiesel.vb)=0.4 v(vref)=0.6
++ v(xpiesel.xcore.vq)=0.33 v(xpiesel.core_ok)={vdd-0.0001-1.00*iload}
+.else
+.nodeset v(xpiesel.vg)=2.1 v(vref)={0.5751-0.99*iload}
+.endif
+"""
+
+
+@pytest.mark.parametrize("vdd, vdd_logic, expected", [
+    (2.7, 1.08, {"xpiesel.vg": 1.9}),
+    (3.6, 1.32, {"xpiesel.vg": 3.6 - 1.2608, "vref": 0.6, "xpiesel.core_ok": 3.6 - 0.0001}),
+    (3.3, 1.2, {"xpiesel.vg": 2.1, "vref": 0.5751}),
+])
+def test_shared_starts_take_the_corners_branch_without_the_arrays(vdd, vdd_logic, expected):
+    from piesel.die import shared_starts
+    starts = shared_starts(SHARED_TEXT, vdd, vdd_logic)
+    assert starts == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text, match", [
+    (".if (vdd > 3)\n.nodeset v(a)=1\n.endif\n", "unread condition"),
+    (".nodeset v(a)={vdd*exp(1)}\n", "unread nodeset value"),
+    ("* nothing\n", "no node"),
+])
+def test_shared_starts_refuse_what_they_cannot_read(text, match):
+    from piesel.die import shared_starts
+    with pytest.raises(DieError, match=match):
+        shared_starts(text, 3.3, 1.2)
+
+
+@pytest.mark.parametrize("vdd, vdd_logic", [(3.3, 1.2), (2.7, 1.08), (3.6, 1.32)])
+def test_the_benches_nodesets_give_every_corner_its_starts(vdd, vdd_logic):
+    from piesel.die import ARRAY_NODES, NODESETS, shared_starts
+    starts = shared_starts(NODESETS.read_text(), vdd, vdd_logic)
+    assert len(starts) > 100 and not set(ARRAY_NODES) & set(starts)
+    assert 0.5 < starts["vref"] < 0.7
+
+
+# The closed loops as one sweep
+
+def test_state_value_steps_through_the_states():
+    from piesel.die import state_value
+    assert state_value([1.2]) == "1.2"
+    assert state_value([0.0, 1.2, 0.0]) == "pwl(v(state), 0, 0, 1, 1.2, 2, 0)"
+
+
+def test_batch_deck_drives_only_the_changing_lines_from_the_state():
+    from piesel.die import batch_deck
+    levels = [levels_for(1.2, (pair,)) for pair in (1, 2, 3)]
+    lines = batch_deck(CORNER, "/die/die_pins.inc", levels, None, 3.3).splitlines()
+    assert "Bctl1 ctl_src1 0 V = pwl(v(state), 0, 1.2, 1, 0, 2, 0)" in lines
+    assert "Vctl0 ctl_src0 0 1.2" in lines and "Vctl16 ctl_src16 0 0.0" in lines
+    assert not [line for line in lines if line.startswith(("Vctl1 ", "Vctl2 ", "Vctl3 "))]
+    assert "Vstate state 0 0" in lines and "Vsupply vdd_src 0 3.3" in lines
+    assert "Rpin pin_src xpiesel.vg 1e15" in lines and lines[0] == "piesel die, DC contests"
+
+
+def test_batch_deck_pins_vg_for_a_contest():
+    from piesel.die import batch_deck
+    levels = [levels_for(1.2, (0, 1), (), True), levels_for(1.2, (0,), (1,), True)]
+    lines = batch_deck(CORNER, "/die/die_pins.inc", levels, 2.16, 2.8).splitlines()
+    assert "Vpin pin_src 0 2.16" in lines and "Rpin pin_src xpiesel.vg 1" in lines
+    assert "Rhold xpiesel.eaout hold_mid 1e-3" in lines and "Vsupply vdd_src 0 2.8" in lines
+
+
+class SweepSpice(LadderSpice):
+    """Ladder ngspice whose nested sweep gives pair n's loop at 0.6 + n mV."""
+
+    def __init__(self, pins, fail_sweep=False):
+        super().__init__(set(), pins)
+        self.fail_sweep = fail_sweep
+
+    def command(self, text):
+        from piesel.ngshared import SpiceError
+        if " vstate " in text and self.fail_sweep:
+            self.commands.append(text)
+            raise SpiceError("'dc' failed: Error: The operating point could not be simulated successfully.")
+        return super().command(text)
+
+    def vector(self, name):
+        values = []
+        for pair in range(1, 8):
+            volts = {"vref": 0.6 + 1e-3 * pair, "xpiesel.va": 0.5 + 1e-4 * pair, "xpiesel.vb": 0.5,
+                     "xpiesel.vg": 2.2, "xpiesel.vbg": 0.6}[name]
+            values += [0.0] * 9 + [volts]
+        return values
+
+    def value(self, expression):
+        return {"v(vref)": 0.6, "v(xpiesel.va)": 0.5, "v(xpiesel.vb)": 0.5, "v(xpiesel.vg)": 2.2,
+                "v(xpiesel.vbg)": 0.6}[expression]
+
+    def node_voltages(self):
+        return dict(super().node_voltages(), index=-1)
+
+
+def test_closed_loops_read_each_state_at_the_end_of_its_release(tmp_path):
+    die = ladder_die(tmp_path, set())
+    die.spice = SweepSpice(die.pins)
+    loops = die.closed_loops(list(range(1, 8)))
+    assert [loop["vref"] for loop in loops] == pytest.approx([0.6 + 1e-3 * pair for pair in range(1, 8)])
+    assert loops[2]["offset_mv"] == pytest.approx(0.3)
+    assert die.solutions["loop"]["index"] == -1 and die.sourced == "batch"
+    assert any(command.startswith("dc vrelax 0 9 1 vstate 0 6 1") for command in die.spice.commands)
+
+
+def test_closed_loops_fall_back_to_one_state_at_a_time(tmp_path):
+    die = ladder_die(tmp_path, set())
+    die.spice = SweepSpice(die.pins, fail_sweep=True)
+    loops = die.closed_loops([1, 2])
+    assert len(loops) == 2
+    assert [entry[0] for entry in die.log] == ["pair 1 in the loop at 27 C", "pair 2 in the loop at 27 C"]

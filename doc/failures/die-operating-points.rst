@@ -74,6 +74,45 @@ and −0.54 uV from one iteration to the next. The same deck fails the same way 
 with KLU or the default solver, at 400 iterations, with gmin at 1e-10, an abstol of 1e-8 or a
 vntol of 1e-5, and with 1 TOhm from every node to ground.
 
-Not fixed yet. A die stops at its fourth state that needs stepping and counts as failed, so a
-fast die costs about 150 s instead of about 1,400 s. A typical die costs about 250 s and a slow
-die about 310 s, of which the stepped hot points take about 75 and 150 s.
+Cause: one npn13G2 unit alone, diode-connected on a source of 0.30 to 0.42 V with the fast models
+at 105 °C and gmin and source stepping off, finds no operating point by Newton's method at
+reltol 1e-2, abstol 1e-6 or vntol 1e-4 alike, and converges from 0.45 V up; a DC sweep of the same
+unit from 0.45 down to 0.30 V converges at every point, 59 iterations for 16 points. A nodeset holds
+its node fixed until Newton's method converges with every nodeset held, and the die's nodesets
+included the arrays' terminals va, vb and vq, so every unit was held at such a fixed voltage. The
+same fast deck with the arrays' three nodes left out of the benches' nodesets converged by Newton's
+method alone in 61 iterations.
+
+The nodesets also set the time of each state. ngspice's rusage put 25.7 s of that 26.2 s operating
+point in the matrix load, and the load time grew with the number of nodesets (about 2.5 ms a
+nodeset in each iteration on this circuit's 20,000 nodes, 3.1 s for 101 iterations with 5 nodesets
+against 0.4 s an iteration with 120), while an iteration without nodesets took 15 ms. A second
+analysis of a loaded deck costs about 30 s more than the first: ngspice evaluates the temperature
+expressions of every npn13G2 model card again before each analysis, 2,304 of them, and with the
+circuit set up that is slow. Building the circuit again from the parsed deck (reset) costs about 4 s
+and sourcing the deck about 6 s.
+
+Fix
+---
+The arrays' terminals never get a starting value (piesel/die.py, ARRAY_NODES), and a state is no
+longer an operating point from nodesets but the last point of a DC sweep that releases pins
+(RELEASE): each starting value is a current g (v(node) − value) into its node, g = 1 S at the first
+point and a decade less at each step to none at the tenth. The first point is an operating point
+with the pinned nodes held near their values, and each later point starts from the one before.
+The die builds its circuit again with reset before each state and alters the pins' values, the
+logic lines, the pin, the supply and the temperature. The closed loops of pairs 1 to 7 run as one
+nested sweep (vrelax inside vstate), 9.8 s of analysis and one source against about 5.5 s a state.
+The two phases of a contest as one sweep cost as much as two states, so contests stay one state
+at a time, and the survivor's temperature points start from its closed loop solved alone: started
+from the nested sweep's point, four of them needed the next attempt and one gmin stepping (typ,
+seed 1). That next attempt releases the same starting values in quarter decades. Each attempt may
+take gmin stepping at the release's first point: on fast die 2 of seed 1 that point failed by
+Newton's method alone from every starting value and took 6 s with gmin stepping.
+
+On seed 1 (`signoff sim signoff/piesel.toml mismatch --samples 2 --seed 1`, schematic) the released
+states give the same figures as the nodesets did where both converge: the closed loop of pair 0
+at 603.0490 mV (typ) and 600.6327 mV (fast), and contest 1's currents to four digits. The fast corner's die 1 converges in every state without stepping, each in 50 to 70 iterations and
+1.3 to 2.4 s of analysis; die 2 takes gmin stepping at each first point, about 6 s a state. A die
+uses about 200 to 290 s of CPU time (typ 256 s, slow 289 s, fast 213 s on seed 1, on a loaded
+machine), about as much as before: a state now costs a reset and a release, about 5.5 s, instead
+of an operating point from nodesets.

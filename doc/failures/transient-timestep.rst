@@ -47,3 +47,13 @@ choice_startup stay open at slow in signoff/pending. core_start runs with the de
 10 uV and abstol 10 pA, with which its twelve runs finish. The cause inside the npn13G2 model was
 not found. It is likely the same limit cycle in the units' substrate nodes that stops Newton's
 method at the hot operating points of a die (doc/failures/die-operating-points.rst).
+
+Longer steps on the 1 ms ramp
+-----------------------------
+core_start's 1 ms ramps take the most time of the sign-off's transients (26 minutes at slow), at
+a largest step of 100 ns. The slow corner's run with the +1.6 mV offset was tried at 1 us and at
+200 ns (`signoff sim` of a copy of the deck, schematic): both stop with "Timestep too small" at
+403 us, where the supply passes 1.09 V, again on the first unit of the 1x array. The deck keeps
+100 ns. The unit npn13G2 that finds no operating point at a fixed low voltage at 105 C is shown in
+doc/failures/die-operating-points.rst; a step that moves its bias far at low current likely meets
+the same trouble.

@@ -176,25 +176,25 @@ The third review followed the first landing and its measured cases.
      - blocker
      - Candidates at gm/Id 19.4 (w = 96 um, l = 1.5 um, ng = 8), larger and degenerated folding sinks and loads; the variance split by device group.
      - mismatch (selection_loss_mv, rest_offset_mv); the own row selection_loss; make variance (doc/variance.rst).
-     - mismatch at typ, 30 dies: selection_loss_mv mean 0.008 mV, mean plus 3 sigma 0.064 mV (row selection_loss met); rest_offset_mv sigma 0.054 mV; VREF error after selection sigma 0.37% against the forced pair's 0.50% (sign-off run of a8bf511). At slow, 30 dies: mean plus 3 sigma 0.037 mV, VREF error sigma 0.36% against 0.48% forced. The variance split and the block run are in doc/variance.rst (commit ad70bdb).
+     - mismatch, 30 dies at each corner: selection_loss_mv mean plus 3 sigma 0.065, 0.037 and 0.131 mV at typ, slow and fast (row selection_loss met at each); rest_offset_mv sigma 0.054, 0.044 and 0.063 mV; VREF error after selection sigma 0.37%, 0.36% and 0.37% against the forced pair's 0.50%, 0.48% and 0.55% (sign-off run of 41e0c40). The variance split and the block run are in doc/variance.rst (commit ad70bdb).
    * - R14
      - The core has a second stable state near twice its current with core_ok high.
      - blocker
      - core_states counts the stable crossings of the loop broken at vg; the over-current pull-up of the present core support stays.
      - core_states at every corner, −40 and 105 °C, 2.7 and 3.6 V (own row core_single_state).
-     - core_states (+1.6 mV offset, loop walked to −40 or 105 °C) finds exactly one stable state, near 98% of the design current, in each of its twelve runs at typ, slow and fast, −40 and 105 °C, 2.7 and 3.6 V, with no unstable crossing above the start-up's release (sign-off run of a8bf511); at 2.7 V the current levels off at 246 to 277% of the design current, the supply's headroom. The negative offset sign is not swept yet. The 1 ms ramps still need 100 ns steps.
+     - core_states (+1.6 mV offset, loop walked to −40 or 105 °C) finds exactly one stable state, near 98% of the design current, in each of its twelve runs at typ, slow and fast, −40 and 105 °C, 2.7 and 3.6 V, with no unstable crossing above the start-up's release (sign-off run of a8bf511); at 2.7 V the current levels off at 246 to 277% of the design current, the supply's headroom. The negative offset sign is not swept yet. The 1 ms ramps still need 100 ns steps: at 1 us and at 200 ns the slow corner's run stops with a timestep too small at 403 us, where the supply passes 1.09 V (doc/failures/transient-timestep.rst).
    * - R15
      - Most slow and fast dies found no operating point.
      - major
-     - Each state from the die's own or the shared nodesets, then gmin stepping; the comparator off in DC; all eight pairs in the loop; a die stops at its fourth stepped state.
+     - Each state is the last point of a DC sweep that releases pins from the die's own or the shared starting values, with the npn13G2 arrays' terminals free, after the circuit is built again (reset); gmin stepping where the first point needs it; the comparator off in DC; all eight pairs in the loop, pairs 1 to 7 as one nested sweep (doc/failures/die-operating-points.rst).
      - vref_accuracy with 30 dies at each corner.
-     - typ: 30 of 30 dies valued; slow: 30 of 30 valued (−0.47% to +1.66% at 3 sigma); fast: none of 30, each stopping at its fourth state that needs gmin stepping (doc/failures/die-operating-points.rst), listed in signoff/pending (sign-off run of a8bf511).
+     - 30 of 30 dies valued at each corner, none needing the last attempt: vref_accuracy met at typ (−1.27% to +0.93% at 3 sigma), slow (−0.47% to +1.66%) and fast (−1.68% to +0.54%) (sign-off run of 41e0c40). The cause at fast was a unit npn13G2 held at a fixed low voltage by the arrays' nodesets, which finds no operating point at 105 °C by Newton's method alone.
    * - R16
      - The sign-off run had no room left.
      - major
      - Digital clock, the slow-ramp rows on the seeded slow-ramp dies, temperature points as operating points.
      - The README's CPU table.
-     - The README's CPU table of the sign-off run of a8bf511: 23,590 s of recorded CPU time, 17,616 s of it the mismatch set; the whole .ci/run took 92.0 minutes of wall time on 8 cores, over the 60 minutes aimed at.
+     - The README's CPU table of the sign-off run of 41e0c40: 45,727 s of recorded CPU time, 20,377 s of it the mismatch set with all 90 dies valued; the whole .ci/run took 119.5 minutes of wall time on 8 cores (92.0 for a8bf511, whose fast dies stopped early), over the 60 minutes aimed at; listed in signoff/pending (ci_time).
    * - R17
      - VREF turns up between 92 and 105 °C from the 8x array's substrate current.
      - major
@@ -224,13 +224,13 @@ The third review followed the first landing and its measured cases.
      - major
      - rest_offset_mv from a pair that sat at position B, (I1 − I2)/(2 gm) from its contest.
      - mismatch; own row selection_loss at 0.25 mV.
-     - rest_offset_mv at typ: mean 0.015 mV, sigma 0.054 mV over 30 dies; selection_loss met at typ (0.064 mV) and slow (0.037 mV); rest_offset_mv sigma 0.044 mV at slow (sign-off run of a8bf511).
+     - rest_offset_mv over 30 dies: mean 0.015, 0.015 and 0.018 mV, sigma 0.054, 0.044 and 0.063 mV at typ, slow and fast; selection_loss met at each corner (0.065, 0.037 and 0.131 mV) (sign-off run of 41e0c40).
    * - R22
      - core_states without an offset or a second temperature misses the states at risk.
      - major
      - core_states carries core_start's +1.6 mV offset source and walks the closed loop to −40 or 105 °C before the sweep.
      - core_states at every corner (own row core_single_state).
-     - core_states (+1.6 mV offset, loop walked to −40 or 105 °C) finds exactly one stable state, near 98% of the design current, in each of its twelve runs at typ, slow and fast, −40 and 105 °C, 2.7 and 3.6 V, with no unstable crossing above the start-up's release (sign-off run of a8bf511); at 2.7 V the current levels off at 246 to 277% of the design current, the supply's headroom. The negative offset sign is not swept yet. The 1 ms ramps still need 100 ns steps.
+     - core_states (+1.6 mV offset, loop walked to −40 or 105 °C) finds exactly one stable state, near 98% of the design current, in each of its twelve runs at typ, slow and fast, −40 and 105 °C, 2.7 and 3.6 V, with no unstable crossing above the start-up's release (sign-off run of a8bf511); at 2.7 V the current levels off at 246 to 277% of the design current, the supply's headroom. The negative offset sign is not swept yet. The 1 ms ramps still need 100 ns steps: at 1 us and at 200 ns the slow corner's run stops with a timestep too small at 403 us, where the supply passes 1.09 V (doc/failures/transient-timestep.rst).
    * - R23
      - Start-up had 2 us to spare.
      - minor
@@ -248,4 +248,4 @@ The third review followed the first landing and its measured cases.
      - major
      - One die timed both ways; runs ordered by the lock; the transients trimmed.
      - The README's CPU table; the wall time of .ci/run.
-     - One die timed both ways: the batch dc temp sweep cost 180 s for its 14 steps, the stepped operating points about 3 s each, with one or two hot points needing gmin stepping (50 s). A typical die now costs 261 s and a slow die 326 s (sign-off run of a8bf511).
+     - One die timed both ways: the batch dc temp sweep cost 180 s for its 14 steps, the stepped operating points about 3 s each, with one or two hot points needing gmin stepping (50 s); a typical die cost 261 s and a slow die 326 s (sign-off run of a8bf511). Seed 1 timed again with states released from pins: about 5.5 s a state, 4 s of it rebuilding the circuit, since a second analysis of a built circuit costs about 30 s more (ngspice evaluates the 2,304 npn13G2 model cards' temperature expressions again); the eight closed loops as one sweep save 22 s a die, a contest's two phases as one sweep nothing. Dies now cost 239, 224 and 216 s on average at typ, slow and fast, core_states 105 s a run against 242 s (sign-off run of 41e0c40).

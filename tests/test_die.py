@@ -723,3 +723,63 @@ def test_closed_loops_fall_back_to_one_state_at_a_time(tmp_path):
     loops = die.closed_loops([1, 2])
     assert len(loops) == 2
     assert [entry[0] for entry in die.log] == ["pair 1 in the loop at 27 C", "pair 2 in the loop at 27 C"]
+
+
+# The choice die's check that both decks drew the same die
+
+class EndDie:
+    """The DC die as choice() uses it after its contests: pair n in the loop at 0.600 + n mV."""
+
+    def __init__(self):
+        self.loops = []
+
+    def closed_loop(self, pair, temp=None):
+        self.loops.append(pair)
+        return {"vref": 0.6 + 1e-3 * pair, "offset_mv": 0.0, "vg": 2.2}
+
+
+def choice_with(monkeypatch, tmp_path, sampled, transient_forced, final_mv, transient="normal"):
+    from piesel import die as module
+    from piesel.selection import run_contests
+    stub = EndDie()
+    decide = lambda a, b: (a > b, False)  # the higher pair loses at A, the lower at B
+    survivor, records = run_contests(decide)
+    rule = [{"a": r.a, "b": r.b, "d1": r.d1, "d2": r.d2, "loser": r.loser, "margin": 1e-3} for r in records]
+    figures = {"survivor": survivor, "survivor_offset_mv": 0.0, "margin_mv": 1.0}
+    monkeypatch.setattr(module, "dc_die", lambda corner, full: (figures, rule, {"vref": 0.6}, stub))
+    monkeypatch.setattr(module, "batch", lambda corner, deck, log: None)
+    monkeypatch.setattr(module, "powerup", lambda folder: {
+        "ready_us": 330.0 if transient == "normal" else 1069.0, "startup_us": 303.0, "vref_mv": final_mv,
+        "contest_vdd_v": 3.3, "chosen_pair": float(survivor)})
+    monkeypatch.setattr(module, "forced_vref", lambda folder: (transient_forced, sampled))
+    monkeypatch.setattr(module, "transient_contests",
+                        lambda folder: [(r["a"], r["b"], r["d1"], r["d2"], r["loser"]) for r in rule])
+    corner = dict(CORNER, folder=tmp_path, vdd=3.3)
+    return module.choice(corner, transient), stub, survivor
+
+
+def test_choice_checks_the_forced_pair_at_the_corners_supply(monkeypatch, tmp_path):
+    result, stub, _ = choice_with(monkeypatch, tmp_path, 3.3, 0.60003, 599.0)
+    assert result["choice_match"] == 1 and stub.loops == []
+
+
+def test_choice_fails_a_forced_pair_that_differs(monkeypatch, tmp_path):
+    with pytest.raises(DieError, match="forced pair differs from DC by 0.200 mV"):
+        choice_with(monkeypatch, tmp_path, 3.3, 0.6002, 599.0)
+
+
+def test_choice_on_a_rising_supply_checks_the_chosen_pair_at_the_end(monkeypatch, tmp_path):
+    survivor = run_rule_survivor()
+    result, stub, chosen = choice_with(monkeypatch, tmp_path, 2.8, 0.6003, 600.0 + survivor + 0.02, "slow_ramp")
+    assert stub.loops == [chosen] and result["choice_match"] == 1
+
+
+def test_choice_on_a_rising_supply_fails_an_end_that_differs(monkeypatch, tmp_path):
+    survivor = run_rule_survivor()
+    with pytest.raises(DieError, match=f"pair {survivor} at the end differs from DC by 0.300 mV"):
+        choice_with(monkeypatch, tmp_path, 2.8, 0.6, 600.0 + survivor + 0.3, "slow_ramp")
+
+
+def run_rule_survivor():
+    from piesel.selection import run_contests
+    return run_contests(lambda a, b: (a > b, False))[0]

@@ -115,4 +115,5 @@ at 603.0490 mV (typ) and 600.6327 mV (fast), and contest 1's currents to four di
 1.3 to 2.4 s of analysis; die 2 takes gmin stepping at each first point, about 6 s a state. A die
 uses about 200 to 290 s of CPU time (typ 256 s, slow 289 s, fast 213 s on seed 1, on a loaded
 machine), about as much as before: a state now costs a reset and a release, about 5.5 s, instead
-of an operating point from nodesets.
+of an operating point from nodesets. In the sign-off run of 41e0c40 all 90 dies gave a value,
+none needing the last attempt, at 239, 224 and 216 s on average at typ, slow and fast.

@@ -40,7 +40,7 @@ runs inside the benches through d_cosim and Verilator.
 Every figure below is from the schematic: transistors with estimated junction areas, nominal
 devices unless said. The three drawn blocks are simulated extracted only in their own sign-offs
 and in one tempco run of the whole reference (see Layout), so the extracted column holds that
-run alone. Each figure is from the sign-off run of `.ci/run` on a clean clone of commit a8bf511
+run alone. Each figure is from the sign-off run of `.ci/run` on a clean clone of commit 41e0c40
 (`signoff run signoff/piesel.toml`, its run folders under build/signoff/piesel/spec/BENCH/CORNER),
 unless the row names another run.
 
@@ -62,23 +62,28 @@ unless the row names another run.
 | Peak of vref during power-up, 10 us and 1 ms ramps (own row) | ≤ 660 mV | 2,647 and 635 mV (missed) | 2,019 and 1,602 mV (missed) | 2,940 and 614 mV (missed) | | core_start |
 | Stable states above the start-up's release, −40 and 105 °C, 2.7 and 3.6 V (own row) | exactly 1 | 1 in each of 4 runs | 1 in each of 4 runs | 1 in each of 4 runs | | core_states |
 | Supply check trip (own row) | 2.5 to 2.7 V | 2.595 V | 2.605 V | 2.585 V | | supply_check |
-| VREF error after selection, 30 dies, mean and 3σ, −40 to 105 °C | ±2.0% | 30 of 30 dies: mean −0.17%, σ 0.37%, −1.27% to +0.93% | 30 of 30 dies: mean +0.60%, σ 0.36%, −0.47% to +1.66% | no die valued (open) | | mismatch |
-| Selection loss, mean + 3σ (own row) | ≤ 0.25 mV | 0.064 mV | 0.037 mV | no value (open) | | mismatch |
-| Survivor choice of seeded dies | match | 2 of 2 match | die 2 matches, die 1's transient stops (open) | both stop in their DC contests (open) | | choice |
-| Power-on to VREF within 1% in the seeded dies (own row) | ≤ 400 us | 303.0 us | 322.0 us (die 2) | none (open) | | choice |
-| Seeded dies on a 1 ms ramp, rst_n at 5 us: choice, VREF, supply at the first contest (own rows) | match, 588 to 612 mV, ≥ 2.7 V | both dies stop at the die runner's forced-pair check, 0.25 mV apart (open) | | | | choice_slow_ramp |
+| VREF error after selection, 30 dies, mean and 3σ, −40 to 105 °C | ±2.0% | 30 of 30 dies: mean −0.17%, σ 0.37%, −1.27% to +0.93% | 30 of 30 dies: mean +0.60%, σ 0.36%, −0.47% to +1.66% | 30 of 30 dies: mean −0.57%, σ 0.37%, −1.68% to +0.54% | | mismatch |
+| Selection loss, mean + 3σ (own row) | ≤ 0.25 mV | 0.065 mV | 0.037 mV | 0.131 mV | | mismatch |
+| Survivor choice of seeded dies | match | 2 of 2 match | die 2 matches, die 1's transient stops (open) | 2 of 2 match | | choice |
+| Power-on to VREF within 1% in the seeded dies (own row) | ≤ 400 us | 303.0 us | 322.0 us (die 2) | 303.0 us | | choice |
+| Seeded dies on a 1 ms ramp, rst_n at 5 us: choice, VREF, supply at the first contest (own rows) | match, 588 to 612 mV, ≥ 2.7 V | 2 of 2 match; 600.23 and 598.19 mV; 2.80 and 2.83 V | | | | choice_slow_ramp |
 
 The extracted tempco is from the run of the whole reference on the three extracted blocks that the
 Layout section names. A row without a slow or fast figure is stated at typ alone, as the specification gives it. The
 buffer's phase margin is the smaller of 0 and 2 mA (102°, 93° and 99° at 2 mA).
 
-At typ and slow every die of the mismatch set gives a value. At fast every operating point of a
-die needs gmin stepping (doc/failures/die-operating-points.rst), so each die stops at its fourth
-stepped state and counts as failed; the choice dies at fast stop there too. The forced pair 0
-alone gives σ 0.50% at typ and 0.48% at slow, so selection takes a quarter off the spread, and the
-rest of the error amplifier, taken from the pairs that sat at position B, has σ 0.054 mV at typ
-and 0.044 mV at slow against its 0.08 mV line. The choice dies' forced-pair VREF differs from the
-DC die's by 0.021 to 0.030 mV, the 10 TOhm shunts of the transient (doc/failures/transient-timestep.rst).
+Every die of the mismatch set gives a value at each corner, none of them needing the die runner's
+last attempt. A state of a die is the last point of a DC sweep that releases pins from starting
+values, with the npn13G2 arrays' terminals left free: held at a fixed low voltage by nodesets, a
+unit npn13G2 finds no operating point at 105 °C by Newton's method alone, and every state of a
+fast die had needed gmin stepping (doc/failures/die-operating-points.rst). The forced pair 0 alone
+gives σ 0.50%, 0.48% and 0.55% at typ, slow and fast, so selection takes a quarter to a third off
+the spread, and the rest of the error amplifier, taken from the pairs that sat at position B, has
+σ 0.054, 0.044 and 0.063 mV against its 0.08 mV line. The choice dies' forced-pair VREF differs from the
+DC die's by 0.017 to 0.030 mV, the 10 TOhm shunts of the transient (doc/failures/transient-timestep.rst).
+On the 1 ms ramp the forced pair is sampled while the supply still rises, which moves VREF by about
+0.25 mV, so those dies are checked at their end instead: the chosen pair in DC against the
+transient's last 20 us, 0.022 mV apart (doc/failures/slow-ramp-check.rst).
 
 With nominal devices the contests are decided by systematic effects alone, so the chosen pair of
 powerup only shows that the sequence runs. The VREF figures of the powerup bench are the mean of
@@ -95,40 +100,44 @@ the sign-off run of a8bf511 (schematic, nominal devices).
 ### Run times
 
 The CPU table is written by `python3 -m piesel.cputable build/signoff/piesel` from the sign-off
-run of a8bf511 on this machine's 8 cores: ngspice's own total analysis time of each run, or a
+run of 41e0c40 on this machine's 8 cores: ngspice's own total analysis time of each run, or a
 die's own note of its CPU time.
 
 | Bench | Runs | CPU s each (mean) | CPU s in all |
 |---|---|---|---|
-| mismatch | 90 | 294 | 17,616 (30 runs without a record) |
-| core_states | 12 | 242 | 2,910 |
-| powerup | 3 | 541 | 1,624 |
-| choice | 6 | 480 | 1,440 (3 runs without a record) |
-| buffer_loop | 6 |  | 0 (6 runs without a record) |
-| choice_slow_ramp | 2 |  | 0 (2 runs without a record) |
-| core_loop | 3 |  | 0 (3 runs without a record) |
-| core_start | 12 |  | 0 (12 runs without a record) |
-| load | 3 |  | 0 (3 runs without a record) |
-| logic | 1 |  | 0 (1 runs without a record) |
-| noise | 3 |  | 0 (3 runs without a record) |
-| psrr | 6 |  | 0 (6 runs without a record) |
-| supply_check | 3 |  | 0 (3 runs without a record) |
-| tempco | 3 |  | 0 (3 runs without a record) |
-| all | 153 | | 23,590 |
+| mismatch | 90 | 226 | 20,377 |
+| core_start | 12 | 643 | 7,717 |
+| choice | 6 | 930 | 4,652 (1 run without a record) |
+| powerup | 3 | 892 | 2,676 |
+| choice_slow_ramp | 2 | 1,149 | 2,298 |
+| tempco | 3 | 544 | 1,632 |
+| psrr | 6 | 214 | 1,283 |
+| buffer_loop | 6 | 213 | 1,279 |
+| core_states | 12 | 105 | 1,261 |
+| core_loop | 3 | 312 | 936 |
+| noise | 3 | 224 | 672 |
+| supply_check | 3 | 186 | 558 |
+| load | 3 | 129 | 387 |
+| logic | 1 |  | 0 (1 run without a record) |
+| all | 153 | | 45,727 |
 
-The dies that failed print no note of their CPU time (the 30 fast mismatch dies, about 150 s
-each, and three choice dies), and in this run the DC benches, core_start and the slow-ramp dies
-printed no total analysis time either; their decks now end with `rusage time`. A typical
-mismatch die used 261 s and a slow one 326 s, of which the hot points that need gmin stepping take
-about 75 and 150 s. Wall times from the run's folders: core_start on the 1 ms ramp 7 to 11
-minutes at typ and fast and 26 minutes at slow; the slow-ramp choice dies 11 minutes each, 655 s of
-it their transient.
+Slow choice die 1 prints no note of its CPU time, since its transient stops. A mismatch die used
+239 s at typ, 224 s at slow and 216 s at fast on average, with no state of any die needing the die
+runner's last attempt. A state costs about 5.5 s: 4 s to build the circuit again (reset) and the
+release sweep. ngspice evaluates the temperature expressions of every npn13G2 model card again
+before each analysis, and a second analysis of a built circuit costs about 30 s more than the first
+(doc/failures/die-operating-points.rst); core_states now builds its circuit again before each of
+its sweeps, 105 s a run against 242 s in the run of a8bf511. The 1 ms ramps of core_start keep their
+100 ns largest step: at 1 us and at 200 ns the slow corner's run stops at 403 us
+(doc/failures/transient-timestep.rst).
 
-The whole of `.ci/run`, with the drawn blocks' sign-offs beside it, took 92.0 minutes of wall time
-and 630 minutes of user CPU time on 8 cores (`time .ci/run`, from 01:57 to 03:29), over the 60
-minutes aimed at. Its last line was SIGNOFF FAIL, for the three slow-ramp rows alone, which
-signoff/pending did not list yet and now does. The
-mismatch set alone is 17,616 s of CPU time for its 60 valued dies, three quarters of the run.
+The whole of `.ci/run`, with the drawn blocks' sign-offs beside it, took 119.5 minutes of wall time
+and 881 minutes of user CPU time on 8 cores (`/usr/bin/time -v env HOME= .ci/run` on a clean clone,
+from 07:28 to 09:28), against 92 minutes for a8bf511, whose 30 fast dies stopped early, and over the
+60 minutes aimed at. The transients took longer than in that run on the same decks (a power-up 892 s
+against 541 s), with the machine's eight logical cores all busy with ngspice. Its last line was
+SIGNOFF OPEN, every miss on signoff/pending. The own rows' runs start after the specification's,
+so core_start's −1.6 mV runs, the slow-ramp dies and core_states made the last 30 minutes.
 
 ## Variance
 

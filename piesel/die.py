@@ -64,9 +64,11 @@ RELEASE_POINTS = 10
 # took 5,684 iterations and 115 s.
 RELEASE_FINE = "dc vrelax 0 9 0.25"
 PIN_GAIN = "(v(relax) < 8.5 ? pow(10, -v(relax)) : 0)"
-# The closed loops of pairs 1 to 7 differ in their logic lines alone and run as one nested sweep,
-# vrelax inside vstate, each state starting from the one before: 9.8 s of analysis and a source at
-# typ, seed 1, against about 5.5 s a state one at a time (a reset and a release).
+# The closed loops of pairs 1 to 7 differ in their logic lines alone and run as one nested sweep
+# (Die.closed_loops), vrelax inside vstate, each state starting from the one before: 9.8 s of
+# analysis and a source at typ, seed 1, against about 5.5 s a state one at a time (a reset and a
+# release).
+
 # Each attempt may take gmin stepping at the release's first point; the last attempt, from the
 # shared starting values with source stepping too, may serve three states of a die, and a die that
 # needs it a fourth time stops and counts as failed.
@@ -304,9 +306,9 @@ class Die:
     """The DC die in one ngspice instance.
 
     Every state (logic lines, pin, temperature) is solved by the sweep that releases its starting
-    values (RELEASE), after the deck is sourced again with pins for that state: a DC analysis after
-    an alter starts from the deck's pins, and starting values of another state (a pair on the folds,
-    the loop open) send Newton's method into gmin stepping or into the core's high-current state.
+    values (RELEASE), after the circuit is built again (load()) with pins set for that state:
+    starting values of another state (a pair on the folds, the loop open) send Newton's method into
+    gmin stepping or into the core's high-current state.
     Each state tries in turn: starting values from this die's last solution of the same kind, the
     same released in finer steps, the benches' shared nodesets of its corner, and then gmin and
     source stepping from the shared ones. The seed draws the same die at every load.
@@ -334,6 +336,21 @@ class Die:
         self.latest = {}
         self.sourced = None
 
+    def starts(self, own, levels, pin, kind):
+        """Starting values of a state: the die's last solution of its kind (own) or the shared ones,
+        then the nodes that the logic lines set, the bank's drains and the vg pin."""
+        solution = self.solutions.get(kind) or self.solutions.get("loop")
+        if own and solution:
+            nodes = {name: volts for name, volts in solution.items() if kept_node(name)}
+        else:
+            nodes = dict(self.shared)
+        nodes.update(logic_nodes(levels, self.corner["vdd"], self.corner["vdd_logic"]))
+        if solution:
+            nodes.update(bank_nodes(levels, solution))
+        if pin is not None:
+            nodes["xpiesel.vg"] = pin
+        return nodes
+
     def load(self, attempt, levels, pin, kind):
         """Set the pins for this attempt, then drive the lines, the pin, the supply and the temperature.
 
@@ -343,16 +360,7 @@ class Die:
         4 s), or sourced again (about 6 s) when a node needs a pin that the deck does not have yet,
         and every value is set again after that.
         """
-        solution = self.solutions.get(kind) or self.solutions.get("loop")
-        if attempt in ("own", "fine") and solution:
-            nodes = {name: volts for name, volts in solution.items() if kept_node(name)}
-        else:
-            nodes = dict(self.shared)
-        nodes.update(logic_nodes(levels, self.corner["vdd"], self.corner["vdd_logic"]))
-        if solution:
-            nodes.update(bank_nodes(levels, solution))
-        if pin is not None:
-            nodes["xpiesel.vg"] = pin
+        nodes = self.starts(attempt in ("own", "fine"), levels, pin, kind)
         # A pin that this attempt gives no value keeps the die's last solution
         for name in self.pinned:
             if name not in nodes and name in self.latest:
@@ -421,28 +429,15 @@ class Die:
         free, since their values differ from state to state. Raises BatchError when neither the own
         nor the shared starting values converge, and the caller then solves the states one at a time.
         """
-        solution = self.solutions.get(kind) or self.solutions.get("loop")
-        vdd, vdd_logic = self.corner["vdd"], self.corner["vdd_logic"]
-        states = []
-        for levels in levels_list:
-            nodes = logic_nodes(levels, vdd, vdd_logic)
-            if solution:
-                nodes.update(bank_nodes(levels, solution))
-            states.append(nodes)
+        states = [self.starts(True, levels, pin, kind) for levels in levels_list]
         varying = {name for name in states[0] if len({round(state[name], 9) for state in states}) > 1}
         errors = []
         for attempt in ("own", "shared"):
-            if attempt == "own" and not solution:
+            if attempt == "own" and not self.solutions:
                 continue
-            if attempt == "own":
-                nodes = {name: volts for name, volts in solution.items() if kept_node(name)}
-            else:
-                nodes = dict(self.shared)
-            nodes.update(states[0])
+            nodes = self.starts(attempt == "own", levels_list[0], pin, kind)
             for name in varying:
                 nodes.pop(name, None)
-            if pin is not None:
-                nodes["xpiesel.vg"] = pin
             self.pins.write_text(pin_text(nodes))
             deck = self.corner["folder"] / "die_batch.sp"
             deck.write_text(batch_deck(self.corner, self.pins, levels_list, pin, self.vdd))

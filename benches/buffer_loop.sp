@@ -45,7 +45,8 @@ Vinject inject 0 dc 0 ac 1
 Xfile 0 0 0 unused 0 output_buffer
 
 .include benches/nodesets_blocks.inc
-.option method=gear reltol=1e-4
+* KLU, as in reference.inc
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

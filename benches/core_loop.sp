@@ -33,7 +33,8 @@ Vprobe vg vg_amp dc 0 ac 0
 Iprobe 0 vg_amp dc 0 ac 0
 
 .include benches/nodesets_blocks.inc
-.option method=gear reltol=1e-4
+* KLU, as in reference.inc
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -1,6 +1,9 @@
 output noise
 .include benches/reference.inc
 
+* ngspice's noise analysis does not run with KLU, which reference.inc sets
+.option sparse
+
 .control
 set num_threads=1
 

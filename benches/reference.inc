@@ -17,4 +17,7 @@ Iload vref 0 {iload}
 Cload vref 0 {cload}
 
 .include benches/nodesets_top.inc
-.option method=gear reltol=1e-4
+* KLU: at typ the AC runs took 11 to 17 s of analysis with it against 18 to 39 s with Sparse 1.3,
+* with the same figures (psrr, buffer_loop and core_loop, schematic); noise.sp goes back to Sparse,
+* since ngspice's noise analysis does not run with KLU
+.option method=gear reltol=1e-4 klu

@@ -37,7 +37,7 @@ BEFORE_CONTEST = 6e-6  # the comparator's warm-up of 4 cycles at 1 MHz, and 2 us
 DECIDED = 100e-9  # the comparator's decision after the strobe's rise, its second stage about 25 ns
 PAST_READY = 30e-6  # a choice transient's least run after ready, past the closing settle
 SAME_SUPPLY = 1e-3  # a transient's supply within 1 mV of the corner's counts as the DC die's supply
-PORTS = ("vref", "cmp", "core_ok_lv")
+PORTS = ("vref",)  # cmp and core_ok_lv follow dc_top's sources
 UNIT_DEPTH = 5  # dots in xpiesel.xcore.x1x.xg1.xq1.t, a node inside a unit npn13G2
 # The terminals of the npn13G2 arrays never get a starting value. A unit npn13G2 held at a fixed
 # voltage of 0.30 to 0.42 V finds no operating point at 105 C by Newton's method alone, at any
@@ -101,6 +101,54 @@ def environment():
         raise DieError(f"{missing.args[0]} is not set; run this through the sign-off tool") from None
 
 
+# The DC die's reference is cells/piesel.spice with its level shifters replaced by what they give in
+# DC: each high-voltage line at the supply when its logic line is high, its complement, and the two
+# down-shifted outputs. Their 276 transistors are half of the reference's and, with their 552 PSP
+# model cards, most of the cost of building the circuit again before each state: 2.4 s a reset with
+# them and 1.45 s without (typ, seed 1). Their outputs sit at the rails in every DC state, so the
+# other blocks see the same lines. They come last in the reference, so the seed draws the same
+# mismatch for every other device, and the choice die checks the DC die against the transient of
+# the whole reference, shifters included, to 0.1 mV.
+LINES = 20
+# Nodes that the DC die has no more, or that dc_top drives: they get no starting value
+SHIFTERS = ("xpiesel.xshift.", "xpiesel.ctl_hv")
+SHIFTER_PORTS = (["vdd", "vdd_logic", "vss"] + [f"ctl{n}" for n in range(LINES)]
+                 + [f"ctl_hv{n}" for n in range(LINES)] + [f"ctl_hvb{n}" for n in range(LINES)]
+                 + ["decision", "core_ok", "cmp", "core_ok_lv"])
+
+
+def dc_top(text):
+    """The reference's subcircuit as piesel_dc, its level shifters' line replaced by their DC outputs."""
+    statements = []
+    for line in text.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:].strip()
+        else:
+            statements.append(line)
+    out, found = [], False
+    for line in statements:
+        words = line.split()
+        if words[:2] == [".subckt", "piesel"]:
+            line = " ".join([".subckt", "piesel_dc"] + words[2:])
+        elif words[:2] == [".ends", "piesel"]:
+            line = ".ends piesel_dc"
+        elif words[:1] == ["Xshift"]:
+            if words[1:] != SHIFTER_PORTS + ["level_shifters"]:
+                raise DieError("the level shifters' line of cells/piesel.spice is not the one that the DC die replaces")
+            found = True
+            out.append("* Level shifters in DC: each line and its complement at the rails, the outputs down-shifted")
+            for n in range(LINES):
+                out += [f"Bshift{n} ctl_hv{n} vss V = v(ctl{n}, vss) * v(vdd, vss) / v(vdd_logic, vss)",
+                        f"Eshiftb{n} ctl_hvb{n} vss vdd ctl_hv{n} 1"]
+            out += ["Bdown0 cmp vss V = v(decision, vss) * v(vdd_logic, vss) / v(vdd, vss)",
+                    "Bdown1 core_ok_lv vss V = v(core_ok, vss) * v(vdd_logic, vss) / v(vdd, vss)"]
+            continue
+        out.append(line)
+    if not found:
+        raise DieError("cells/piesel.spice has no level shifters' line for the DC die to replace")
+    return "\n".join(out) + "\n"
+
+
 def dc_deck(corner, pins):
     """The reference with every logic line on its own source, a vg pin and an eaout hold.
 
@@ -109,10 +157,12 @@ def dc_deck(corner, pins):
     lines = ["piesel die, DC contests",
              f".include {corner['header']}",
              f".include {corner['netlist']}",
-             f".include {ROOT / 'cells' / 'piesel.spice'}",
+             "",
+             "* The reference, its level shifters in DC (dc_top)",
+             *dc_top((ROOT / "cells" / "piesel.spice").read_text()).splitlines(),
              "",
              "* Reference first, so that the seed draws the same die as in the transient",
-             "Xpiesel vdd vdd_logic 0 vref " + " ".join(f"ctl{n}" for n in range(20)) + " cmp core_ok_lv piesel",
+             "Xpiesel vdd vdd_logic 0 vref " + " ".join(f"ctl{n}" for n in range(20)) + " cmp core_ok_lv piesel_dc",
              "",
              "* Supplies, logic lines and the pin load",
              "Vsupply vdd_src 0 {vdd}",
@@ -178,17 +228,11 @@ def batch_deck(corner, pins, levels_list, pin, vdd):
 
 
 def logic_nodes(levels, vdd, vdd_logic):
-    """Nodes set by the logic lines alone: the level shifters, the contest inverter and the comparator's off."""
+    """Nodes set by the logic lines alone: the contest inverter and the comparator's off.
+
+    The high-voltage lines themselves follow the logic lines through dc_top's sources.
+    """
     nodes = {}
-    for line, level in enumerate(levels):
-        high = level > 0
-        shifter = f"xpiesel.xshift.xu{line}."
-        nodes.update({f"xpiesel.ctl_hv{line}": vdd if high else 0.0,
-                      f"xpiesel.ctl_hvb{line}": 0.0 if high else vdd,
-                      shifter + "ctlb": 0.0 if high else vdd_logic,
-                      shifter + "set": 0.0 if high else vdd,
-                      shifter + "clear": vdd if high else 0.0,
-                      shifter + "norstack": vdd})
     nodes["xpiesel.xamp.cn"] = 0.0 if levels[CONTEST] > 0 else vdd
     nodes["xpiesel.xcomparator.off"] = 0.0 if levels[CMP_ON] > 0 else vdd
     return nodes
@@ -240,7 +284,7 @@ def shared_starts(text, vdd, vdd_logic):
             taking = True
         elif taking and keyword in (".nodeset", "+"):
             for name, value in re.findall(r"v\(([^)]+)\)=(\S+)", line):
-                if name not in ARRAY_NODES:
+                if name not in ARRAY_NODES and not name.startswith(SHIFTERS):
                     nodes[name] = _volts(value, vdd)
     if not nodes:
         raise DieError("the benches' nodesets hold no node for this corner")
@@ -254,7 +298,7 @@ def kept_node(name):
     iteration, and every nodeset costs a pass over all nodes in each loading of the first iterations:
     with them the contest operating point took 81 s instead of 5 s at 16 iterations.
     """
-    if name in ARRAY_NODES:
+    if name in ARRAY_NODES or name.startswith(SHIFTERS):
         return False
     return name in PORTS or name.startswith("xpiesel.") and name.count(".") < UNIT_DEPTH
 

@@ -44,9 +44,7 @@ def test_dc_deck_title_and_includes():
     assert lines[0] == "piesel die, DC contests"
     assert lines[-1] == ".end"
     includes = [line.split(None, 1)[1] for line in lines if line.startswith(".include")]
-    expected = ["/corner/header.spice", "/corner/cells.spice", str(ROOT / "cells" / "piesel.spice")]
-    assert includes == expected + ["/die/die_pins.inc"]
-    assert Path(includes[2]).is_file()
+    assert includes == ["/corner/header.spice", "/corner/cells.spice", "/die/die_pins.inc"]
     assert "Vrelax relax 0 0" in lines and RELEASE.split()[1] == "vrelax"
 
 
@@ -65,8 +63,13 @@ def test_pins_hold_each_node_at_first_and_let_go_at_the_last_point():
 def test_dc_deck_reference_matches_transient():
     # The seed draws the same die only when both decks place the reference alike and first.
     deck = dc_deck(CORNER, "/die/nodesets.inc")
-    assert instance(deck, "Xpiesel") == instance(POWERUP.read_text(), "Xpiesel")
-    elements = [line for line in statements(deck)[1:] if not line.startswith(".")]
+    dc, transient = instance(deck, "Xpiesel").split(), instance(POWERUP.read_text(), "Xpiesel").split()
+    assert dc[:-1] == transient[:-1] and (dc[-1], transient[-1]) == ("piesel_dc", "piesel")
+    elements, inside = [], False
+    for line in statements(deck)[1:]:
+        inside = line.startswith(".subckt") or inside and not line.startswith(".ends")
+        if not inside and not line.startswith("."):
+            elements.append(line)
     assert elements[0].startswith("Xpiesel ")
 
 
@@ -84,6 +87,41 @@ def test_dc_deck_contest_setup_starts_open():
     assert instance(deck, "Rhold").split()[1:] == ["xpiesel.eaout", "hold_mid", "1e15"]
     assert instance(deck, "Vhold").split()[1:3] == ["hold_mid", "xpiesel.vmid"]
     assert instance(deck, "Vpin").split()[1:3] == ["pin_src", "0"]
+
+
+def test_dc_top_is_the_reference_with_its_level_shifters_in_dc():
+    from piesel.die import LINES, dc_top
+    reference = statements((ROOT / "cells" / "piesel.spice").read_text())
+    top = statements(dc_top((ROOT / "cells" / "piesel.spice").read_text()))
+    assert top[0].split()[:2] == [".subckt", "piesel_dc"] and top[0].split()[2:] == reference[0].split()[2:]
+    assert top[-1] == ".ends piesel_dc"
+    # Every other block is kept as it is, in the same order, so the seed draws the same mismatch
+    blocks = [line for line in reference[1:-1] if not line.startswith("Xshift")]
+    assert [line for line in top[1:-1] if line.startswith("X")] == blocks
+    assert not any(line.lower().startswith("xshift") for line in top)
+    for line in range(LINES):
+        assert instance("\n".join(top), f"Bshift{line}").split()[1:3] == [f"ctl_hv{line}", "vss"]
+        assert f"v(ctl{line}, vss) * v(vdd, vss) / v(vdd_logic, vss)" in instance("\n".join(top), f"Bshift{line}")
+        assert instance("\n".join(top), f"Eshiftb{line}").split()[1:] == [f"ctl_hvb{line}", "vss", "vdd",
+                                                                       f"ctl_hv{line}", "1"]
+    assert instance("\n".join(top), "Bdown0").split()[1:3] == ["cmp", "vss"]
+    assert instance("\n".join(top), "Bdown1").split()[1:3] == ["core_ok_lv", "vss"]
+
+
+def test_dc_top_refuses_other_level_shifter_wiring():
+    from piesel.die import dc_top
+    text = (ROOT / "cells" / "piesel.spice").read_text()
+    with pytest.raises(DieError, match="not the one"):
+        dc_top(text.replace("ctl_hv3 ctl_hv4", "ctl_hv4 ctl_hv3"))
+    with pytest.raises(DieError, match="no level shifters"):
+        dc_top("\n".join(line for line in text.splitlines() if not line.startswith("Xshift")))
+
+
+def test_dc_deck_defines_its_top_before_the_reference():
+    deck = dc_deck(CORNER, "/die/nodesets.inc")
+    lines = statements(deck)
+    assert lines.index(next(line for line in lines if line.startswith(".subckt piesel_dc"))) < \
+        lines.index(instance(deck, "Xpiesel"))
 
 
 # Transient deck
@@ -332,8 +370,9 @@ def test_transient_contests_short_record_raises(tmp_path, wrdata):
 # Nodesets
 
 @pytest.mark.parametrize("name, kept", [
-    ("vref", True), ("core_ok_lv", True), ("xpiesel.vg", True), ("xpiesel.xcore.ma", True),
-    ("xpiesel.xshift.xu3.ctlb", True), ("xpiesel.xcore.x1x.xg1.xq10.s1", False),
+    ("vref", True), ("core_ok_lv", False), ("xpiesel.vg", True), ("xpiesel.xcore.ma", True),
+    ("xpiesel.xshift.xu3.ctlb", False), ("xpiesel.ctl_hv3", False), ("xpiesel.ctl_hvb3", False),
+    ("xpiesel.xcore.x1x.xg1.xq10.s1", False),
     ("xpiesel.xcore.x1x.xg1.xq1.t", False), ("vdd_src", False), ("ctl_src3", False),
 ])
 def test_nodesets_skip_the_unit_transistors_inside(name, kept):

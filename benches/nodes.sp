@@ -3,6 +3,10 @@ node voltages of the reference at no load and at 2 mA
 .include benches/reference.inc
 .save all
 
+* Sparse 1.3: with reference.inc's KLU the fast corner's first point found no operating point,
+* gmin stepping and ngspice's transient operating point failing in turn
+.option sparse
+
 .control
 set num_threads=1
 

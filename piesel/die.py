@@ -73,6 +73,11 @@ PIN_GAIN = "(v(relax) < 8.5 ? pow(10, -v(relax)) : 0)"
 # shared starting values with source stepping too, may serve three states of a die, and a die that
 # needs it a fourth time stops and counts as failed.
 MAX_STEPPED = 3
+# A choice transient that stops with a timestep too small runs again with this largest step, in
+# place of the bench's 100 ns: slow die 1 of the sign-off's draw stops at 7.19 us at 100 ns, with
+# KLU or Sparse 1.3, a gmin of 10 pS, itl4 = 100, trapezoidal integration or a vntol of 1 uV alike,
+# and runs through at 20 ns (doc/failures/transient-timestep.rst)
+FINE_STEP = "20n"
 # Transient lengths of a choice die: the normal power-up, and the slow ramp with its early reset
 TRANSIENTS = {"normal": (10, 20, 370), "slow_ramp": (1000, 5, 1150)}
 
@@ -696,19 +701,35 @@ def dc_die(corner, full=True):
     return figures, records, forced, die
 
 
-def transient_deck(corner, ramp_us, rst_us, tstop_us):
-    """The power-up deck of the benches, with this die's header, cells and the logic library."""
+def transient_deck(corner, ramp_us, rst_us, tstop_us, largest_step=None):
+    """The power-up deck of the benches, with this die's header, cells and the logic library.
+
+    largest_step replaces the bench's largest time step of 100 ns.
+    """
     body = (ROOT / "benches" / "powerup.sp").read_text().splitlines()
-    kept = []
+    kept, stepped = [], False
     for line in body[1:]:
         if line.startswith(".include cells/piesel.spice"):
             continue
         if line.startswith(".param ramp_us"):
             line = f".param ramp_us = {ramp_us} rst_us = {rst_us} tstop_us = {tstop_us}"
+        if largest_step and line.startswith("tran "):
+            if not line.endswith(" 0 100n"):
+                raise DieError(f"the power-up bench's tran line is not the one whose step the die replaces: {line}")
+            line = line[:-len("100n")] + largest_step
+            stepped = True
         kept.append(line.replace("$ROOT", str(ROOT)))
+    if largest_step and not stepped:
+        raise DieError("the power-up bench has no tran line")
     head = ["piesel die, power-up transient", f".include {corner['header']}",
             f".include {corner['netlist']}", f".include {ROOT / 'cells' / 'piesel.spice'}"]
     return "\n".join(head + kept) + "\n"
+
+
+def timestep_failure(log):
+    """The time at which a transient stopped with a timestep too small, or None."""
+    match = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", log)
+    return float(match.group(1)) if match else None
 
 
 def strobe_edges(t, strobe, half):
@@ -773,7 +794,16 @@ def choice(corner, transient="normal"):
     deck = corner["folder"] / "transient.sp"
     ramp_us, rst_us, tstop_us = TRANSIENTS[transient]
     deck.write_text(transient_deck(corner, ramp_us, rst_us, tstop_us))
-    batch(corner, deck.name, "transient.log")
+    try:
+        batch(corner, deck.name, "transient.log")
+    except DieError:
+        stop = timestep_failure((corner["folder"] / "transient.log").read_text(errors="replace"))
+        if stop is None:
+            raise
+        print(f"note: the transient stopped with a timestep too small at {1e6 * stop:.2f} us; "
+              f"it runs again with a largest step of {FINE_STEP}", flush=True)
+        deck.write_text(transient_deck(corner, ramp_us, rst_us, tstop_us, FINE_STEP))
+        batch(corner, deck.name, "transient_fine.log")
     measured = powerup(corner["folder"])
     if measured["ready_us"] * 1e-6 + PAST_READY > tstop_us * 1e-6:
         raise DieError(f"ready rises at {measured['ready_us']:.1f} us, less than "

@@ -139,6 +139,20 @@ def test_transient_deck_replaces_title_includes_and_times():
     assert f'simulation="{ROOT}/build/cosim/survivor_cosim.so"' in deck
 
 
+def test_transient_deck_takes_a_finer_largest_step():
+    coarse = [line for line in transient_deck(CORNER, 10, 20, 370).splitlines() if line.startswith("tran ")]
+    fine = [line for line in transient_deck(CORNER, 10, 20, 370, "20n").splitlines() if line.startswith("tran ")]
+    assert coarse == ["tran $&tstep $&tstop_s 0 100n"] and fine == ["tran $&tstep $&tstop_s 0 20n"]
+
+
+def test_timestep_failure_reads_the_stop_time():
+    from piesel.die import timestep_failure
+    log = ("doAnalyses: TRAN:  Timestep too small; time = 7.19354e-06, timestep = 1.25e-19: trouble with "
+           "xpiesel.xcore.x1x.xg1.xq1:npn13g2_nx_vbic-instance q.xpiesel.xcore.x1x.xg1.xq1.qnpn13g2\n")
+    assert timestep_failure(log) == pytest.approx(7.19354e-06)
+    assert timestep_failure("Error: no such vector vref\n") is None
+
+
 def test_transient_deck_slow_ramp_times():
     params = [line for line in transient_deck(CORNER, 1000, 5, 1200).splitlines() if line.startswith(".param")]
     assert params == [".param ramp_us = 1000 rst_us = 5 tstop_us = 1200"]

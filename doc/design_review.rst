@@ -210,7 +210,7 @@ The third review followed the first landing and its measured cases.
    * - R19
      - VREF reaches 2.64 V during a 10 us ramp.
      - minor
-     - Not fixed: the hold-off went with the core support rework, which relaxed (doc/failures/core-support-relaxation.rst).
+     - Not fixed: the hold-off went with the core support rework, which relaxed (doc/failures/core-support-relaxation.rst). A PMOS switch on the pass device's gate, driven by core_ok, was tried alone and taken out again: the peak fell only to 698 and 711 mV at typ, vbg's own overshoot after core_ok, and core_states found no operating point with it (doc/failures/buffer-hold.rst).
      - Own row vref_peak on core_start, both ramps, every corner.
      - vref_peak missed: 2.65 V, 2.02 V and 2.94 V on the 10 us ramp at typ, slow and fast, 0.64, 1.60 and 0.61 V on the 1 ms ramp (core_start, sign-off run of a8bf511); listed in signoff/pending.
    * - R20

@@ -74,9 +74,8 @@ PIN_GAIN = "(v(relax) < 8.5 ? pow(10, -v(relax)) : 0)"
 # needs it a fourth time stops and counts as failed.
 MAX_STEPPED = 3
 # A choice transient that stops with a timestep too small runs again with this largest step, in
-# place of the bench's 100 ns: slow die 1 of the sign-off's draw stops at 7.19 us at 100 ns, with
-# KLU or Sparse 1.3, a gmin of 10 pS, itl4 = 100, trapezoidal integration or a vntol of 1 uV alike,
-# and runs through at 20 ns (doc/failures/transient-timestep.rst)
+# place of the bench's 100 ns: slow die 1 of the sign-off's draw stops at 13.08 us at 100 ns and
+# runs through at 20 ns, in 762 s of analysis (doc/failures/transient-timestep.rst)
 FINE_STEP = "20n"
 # Transient lengths of a choice die: the normal power-up, and the slow ramp with its early reset
 TRANSIENTS = {"normal": (10, 20, 370), "slow_ramp": (1000, 5, 1150)}

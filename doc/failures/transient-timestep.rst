@@ -57,3 +57,22 @@ a largest step of 100 ns. The slow corner's run with the +1.6 mV offset was trie
 100 ns. The unit npn13G2 that finds no operating point at a fixed low voltage at 105 C is shown in
 doc/failures/die-operating-points.rst; a step that moves its bias far at low current likely meets
 the same trouble.
+
+Slow die 1 at a finer step
+--------------------------
+Slow die 1's choice transient stops at 13.08 us, on the first unit of the 1x array. On a deck of
+the same die with the buffer's hold-off switch (doc/failures/buffer-hold.rst, since taken out) it
+stopped at 7.19 us instead, and that deck was run again with one setting changed each time (batch
+ngspice, one thread, schematic): Sparse 1.3 in place of KLU, a gmin of 10 pS, itl4 = 100 and a
+vntol of 1 uV all stopped at 7.19 us, trapezoidal integration at 7.28 us, and a largest step of
+20 ns in place of 100 ns ran to the end (782 s of analysis).
+
+Fix
+~~~
+The die runner runs a choice transient that stops with a timestep too small once more, at a
+largest step of 20 ns (piesel/die.py, FINE_STEP); every other die keeps 100 ns. Slow die 1 then
+runs through: 762 s of analysis against 64 s up to its stop at 100 ns, the logic picks pair 1, the
+pair that the rule picks from the die's DC contests, its forced-pair VREF is 0.029 mV from the DC
+die's, and its start-up is 320.0 us (`signoff sim signoff/piesel.toml choice choice_slow_ramp` on
+aaf6abe, schematic, 847 s of CPU time for the die). survivor_choice and choice_startup are met at
+typ, slow and fast in that run, each of the six dies matching.

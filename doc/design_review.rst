@@ -194,7 +194,7 @@ The third review followed the first landing and its measured cases.
      - major
      - Digital clock, the slow-ramp rows on the seeded slow-ramp dies, temperature points as operating points.
      - The README's CPU table.
-     - The README's CPU table of the sign-off run of 41e0c40: 45,727 s of recorded CPU time, 20,377 s of it the mismatch set with all 90 dies valued; the whole .ci/run took 119.5 minutes of wall time on 8 cores (92.0 for a8bf511, whose fast dies stopped early), over the 60 minutes aimed at; listed in signoff/pending (ci_time).
+     - The README's CPU table of the sign-off run of a7f9ffc: 18,458 s of recorded CPU time, 8,360 s of it the mismatch set with all 90 dies valued; the whole .ci/run took 46.9 minutes of wall time and 355 minutes of user CPU time on 8 cores, within the 60 minutes and over the 30 aimed at (119.5 minutes for 41e0c40, 45,727 s of recorded CPU time).
    * - R17
      - VREF turns up between 92 and 105 °C from the 8x array's substrate current.
      - major
@@ -248,4 +248,4 @@ The third review followed the first landing and its measured cases.
      - major
      - One die timed both ways; runs ordered by the lock; the transients trimmed.
      - The README's CPU table; the wall time of .ci/run.
-     - One die timed both ways: the batch dc temp sweep cost 180 s for its 14 steps, the stepped operating points about 3 s each, with one or two hot points needing gmin stepping (50 s); a typical die cost 261 s and a slow die 326 s (sign-off run of a8bf511). Seed 1 timed again with states released from pins: about 5.5 s a state, 4 s of it rebuilding the circuit, since a second analysis of a built circuit costs about 30 s more (ngspice evaluates the 2,304 npn13G2 model cards' temperature expressions again); the eight closed loops as one sweep save 22 s a die, a contest's two phases as one sweep nothing. Dies now cost 239, 224 and 216 s on average at typ, slow and fast, core_states 105 s a run against 242 s (sign-off run of 41e0c40).
+     - One die timed both ways: the batch dc temp sweep cost 180 s for its 14 steps, the stepped operating points about 3 s each, with one or two hot points needing gmin stepping (50 s); a typical die cost 261 s and a slow die 326 s (sign-off run of a8bf511). Seed 1 timed again with states released from pins: about 5.5 s a state, 4 s of it rebuilding the circuit, since a second analysis of a built circuit costs about 30 s more (ngspice evaluates the 2,304 npn13G2 model cards' temperature expressions again); the eight closed loops as one sweep save 22 s a die, a contest's two phases as one sweep nothing. Dies now cost 239, 224 and 216 s on average at typ, slow and fast, core_states 105 s a run against 242 s (sign-off run of 41e0c40). Then a reset took 2.4 s of a state's 3.1 s, most of it reading the level shifters' 552 PSP model cards: the DC die now holds their outputs at the rails in their place, and with KLU in core_start and the AC and DC benches a die costs 89, 96 and 93 s at typ, slow and fast, the slow 1 ms ramp 285 s of analysis against 1,036 s, and the whole .ci/run 46.9 minutes (sign-off run of a7f9ffc, doc/failures/signoff-run-time.rst).

@@ -38,3 +38,38 @@ Fix
   failure at typ at 1.92 V of the ramp, and 300 ns steps at 2.42 V.
 - The 1 ms-ramp powerup of the own rows stops at 1,200 us instead of 1,300 us; the selection is
   ready at 1,139.5 us.
+
+Second run over two hours
+-------------------------
+The sign-off run of 41e0c40, the first with every die valued, took 119.5 minutes of wall time on
+eight cores here, and on CI the whole of ``.ci/run`` on its commits did not finish within 7,200 s.
+Where the time went, read from scratch runs of that run's decks and of its dies (schematic, this
+machine's eight AMD EPYC cores, one thread a run):
+
+- A DC die rebuilds its circuit before each of its 29 states (reset), since a second analysis of a
+  built circuit costs about 30 s more. A reset took 2.4 s of the die's 2.4 + 0.7 s a state (seed 1,
+  typ: 25 resets, 72.8 s of 130 s). Most of a reset is ngspice reading model cards: the 276
+  transistors of the level shifters bring 552 of the reference's 946 PSP model cards, and a reset
+  without them took 1.45 s. A reset costs the same with the kit's non-mismatch libraries, so it is
+  the number of cards, not the mismatch.
+- core_start's 1 ms ramps ran with Sparse 1.3: 1,036 s of analysis at slow and 366 s at typ.
+- The AC and DC benches of the reference ran with Sparse 1.3 too: 18 to 39 s of analysis at typ.
+
+Fix
+~~~
+- The DC die holds the level shifters' outputs at the rails in their place (piesel/die.py,
+  dc_top); the choice die's transient keeps the whole reference, shifters included. The same die
+  gave the same figures to the sixth digit in 81 s instead of 130 s at typ, and in 88 to 95 s
+  instead of 120 to 136 s at slow and fast (two dies each compared, `signoff sim ... mismatch`).
+- core_start, psrr, buffer_loop, core_loop, tempco, load and supply_check run with KLU, with the
+  same figures at every corner to their printed digits but tempco's (8.370 against 8.364 ppm/C at
+  typ): the slow 1 ms ramp in 285 s, the typical one in 275 s. noise stays
+  on Sparse 1.3, since ngspice's noise analysis does not run with KLU, and so does make nodesets'
+  load sweep, whose first point at fast found no operating point with KLU.
+- A choice transient that stops with a timestep too small runs once more at a 20 ns largest step
+  (doc/failures/transient-timestep.rst): slow die 1, which had given no value, now takes 873 s.
+
+The sign-off run of a7f9ffc recorded 18,458 s of CPU time against 45,727 s, the mismatch set
+8,360 s of it, and the whole of ``.ci/run`` took 46.9 minutes of wall time and 355 minutes of user
+CPU time on eight cores, against 119.5 and 881 (README, Run times). On a machine of two cores the
+same 355 minutes of CPU time would take about three hours.

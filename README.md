@@ -40,7 +40,7 @@ runs inside the benches through d_cosim and Verilator.
 Every figure below is from the schematic: transistors with estimated junction areas, nominal
 devices unless said. The three drawn blocks are simulated extracted only in their own sign-offs
 and in one tempco run of the whole reference (see Layout), so the extracted column holds that
-run alone. Each figure is from the sign-off run of `.ci/run` on a clean clone of commit 41e0c40
+run alone. Each figure is from the sign-off run of `.ci/run` on a clean clone of commit a7f9ffc
 (`signoff run signoff/piesel.toml`, its run folders under build/signoff/piesel/spec/BENCH/CORNER),
 unless the row names another run.
 
@@ -64,8 +64,8 @@ unless the row names another run.
 | Supply check trip (own row) | 2.5 to 2.7 V | 2.595 V | 2.605 V | 2.585 V | | supply_check |
 | VREF error after selection, 30 dies, mean and 3σ, −40 to 105 °C | ±2.0% | 30 of 30 dies: mean −0.17%, σ 0.37%, −1.27% to +0.93% | 30 of 30 dies: mean +0.60%, σ 0.36%, −0.47% to +1.66% | 30 of 30 dies: mean −0.57%, σ 0.37%, −1.68% to +0.54% | | mismatch |
 | Selection loss, mean + 3σ (own row) | ≤ 0.25 mV | 0.065 mV | 0.037 mV | 0.131 mV | | mismatch |
-| Survivor choice of seeded dies | match | 2 of 2 match | die 2 matches, die 1's transient stops (open) | 2 of 2 match | | choice |
-| Power-on to VREF within 1% in the seeded dies (own row) | ≤ 400 us | 303.0 us | 322.0 us (die 2) | 303.0 us | | choice |
+| Survivor choice of seeded dies | match | 2 of 2 match | 2 of 2 match (die 1 at a 20 ns step) | 2 of 2 match | | choice |
+| Power-on to VREF within 1% in the seeded dies (own row) | ≤ 400 us | 303.0 us | 322.0 us | 303.0 us | | choice |
 | Seeded dies on a 1 ms ramp, rst_n at 5 us: choice, VREF, supply at the first contest (own rows) | match, 588 to 612 mV, ≥ 2.7 V | 2 of 2 match; 600.23 and 598.19 mV; 2.80 and 2.83 V | | | | choice_slow_ramp |
 
 The extracted tempco is from the run of the whole reference on the three extracted blocks that the
@@ -80,7 +80,8 @@ fast die had needed gmin stepping (doc/failures/die-operating-points.rst). The f
 gives σ 0.50%, 0.48% and 0.55% at typ, slow and fast, so selection takes a quarter to a third off
 the spread, and the rest of the error amplifier, taken from the pairs that sat at position B, has
 σ 0.054, 0.044 and 0.063 mV against its 0.08 mV line. The choice dies' forced-pair VREF differs from the
-DC die's by 0.017 to 0.030 mV, the 10 TOhm shunts of the transient (doc/failures/transient-timestep.rst).
+DC die's by 0.017 to 0.030 mV, the 10 TOhm shunts of the transient (doc/failures/transient-timestep.rst);
+the DC die holds the level shifters' outputs at the rails, the transient simulates them.
 On the 1 ms ramp the forced pair is sampled while the supply still rises, which moves VREF by about
 0.25 mV, so those dies are checked at their end instead: the chosen pair in DC against the
 transient's last 20 us, 0.022 mV apart (doc/failures/slow-ramp-check.rst).
@@ -100,44 +101,47 @@ the sign-off run of a8bf511 (schematic, nominal devices).
 ### Run times
 
 The CPU table is written by `python3 -m piesel.cputable build/signoff/piesel` from the sign-off
-run of 41e0c40 on this machine's 8 cores: ngspice's own total analysis time of each run, or a
-die's own note of its CPU time.
+run of a7f9ffc on this machine's 8 cores (AMD EPYC, one thread a run): ngspice's own total
+analysis time of each run, or a die's own note of its CPU time.
 
 | Bench | Runs | CPU s each (mean) | CPU s in all |
 |---|---|---|---|
-| mismatch | 90 | 226 | 20,377 |
-| core_start | 12 | 643 | 7,717 |
-| choice | 6 | 930 | 4,652 (1 run without a record) |
-| powerup | 3 | 892 | 2,676 |
-| choice_slow_ramp | 2 | 1,149 | 2,298 |
-| tempco | 3 | 544 | 1,632 |
-| psrr | 6 | 214 | 1,283 |
-| buffer_loop | 6 | 213 | 1,279 |
-| core_states | 12 | 105 | 1,261 |
-| core_loop | 3 | 312 | 936 |
-| noise | 3 | 224 | 672 |
-| supply_check | 3 | 186 | 558 |
-| load | 3 | 129 | 387 |
+| mismatch | 90 | 93 | 8,360 |
+| choice | 6 | 528 | 3,167 |
+| core_start | 12 | 177 | 2,130 |
+| choice_slow_ramp | 2 | 691 | 1,382 |
+| powerup | 3 | 455 | 1,366 |
+| tempco | 3 | 219 | 658 |
+| core_states | 12 | 39 | 472 |
+| psrr | 6 | 36 | 218 |
+| buffer_loop | 6 | 32 | 194 |
+| noise | 3 | 61 | 182 |
+| core_loop | 3 | 52 | 157 |
+| supply_check | 3 | 38 | 113 |
+| load | 3 | 20 | 59 |
 | logic | 1 |  | 0 (1 run without a record) |
-| all | 153 | | 45,727 |
+| all | 153 | | 18,458 |
 
-Slow choice die 1 prints no note of its CPU time, since its transient stops. A mismatch die used
-239 s at typ, 224 s at slow and 216 s at fast on average, with no state of any die needing the die
-runner's last attempt. A state costs about 5.5 s: 4 s to build the circuit again (reset) and the
-release sweep. ngspice evaluates the temperature expressions of every npn13G2 model card again
-before each analysis, and a second analysis of a built circuit costs about 30 s more than the first
-(doc/failures/die-operating-points.rst); core_states now builds its circuit again before each of
-its sweeps, 105 s a run against 242 s in the run of a8bf511. The 1 ms ramps of core_start keep their
-100 ns largest step: at 1 us and at 200 ns the slow corner's run stops at 403 us
-(doc/failures/transient-timestep.rst).
+A mismatch die used 89 s at typ, 96 s at slow and 93 s at fast on average, with no state of any
+die needing the die runner's last attempt. Each of its 29 states builds the circuit again (reset,
+about 1.5 s) and runs its release sweep (about 1 s): ngspice evaluates the temperature expressions
+of every npn13G2 model card again before each analysis, and a second analysis of a built circuit
+costs about 30 s more than the first (doc/failures/die-operating-points.rst). The DC die holds the
+level shifters' outputs at the rails in their place, which took a reset from 2.4 to 1.45 s with the
+same figures (piesel/die.py, dc_top), and core_start and the AC and DC benches run with KLU, the
+slow 1 ms ramp in 285 s of analysis against 1,036 s with Sparse 1.3
+(doc/failures/signoff-run-time.rst). Slow choice die 1 stops with a timestep too small at 13.08 us
+and runs again at a 20 ns largest step (873 s in all, doc/failures/transient-timestep.rst). The
+1 ms ramps of core_start keep their 100 ns largest step: at 1 us and at 200 ns the slow corner's run
+stopped at 403 us.
 
-The whole of `.ci/run`, with the drawn blocks' sign-offs beside it, took 119.5 minutes of wall time
-and 881 minutes of user CPU time on 8 cores (`/usr/bin/time -v env HOME= .ci/run` on a clean clone,
-from 07:28 to 09:28), against 92 minutes for a8bf511, whose 30 fast dies stopped early, and over the
-60 minutes aimed at. The transients took longer than in that run on the same decks (a power-up 892 s
-against 541 s), with the machine's eight logical cores all busy with ngspice. Its last line was
-SIGNOFF OPEN, every miss on signoff/pending. The own rows' runs start after the specification's,
-so core_start's −1.6 mV runs, the slow-ramp dies and core_states made the last 30 minutes.
+The whole of `.ci/run`, with the drawn blocks' sign-offs beside it, took 46.9 minutes of wall time
+and 355 minutes of user CPU time on 8 cores (`/usr/bin/time -v env HOME= bash .ci/run` on a clean
+clone of a7f9ffc, from 14:04 to 14:51), against 119.5 minutes and 881 minutes for 41e0c40. Its last
+line was SIGNOFF FAIL, for one pending row under which nothing failed (the stretch row
+yield_accuracy, which is not measured while its bench is missing, and is listed under yield); every
+other miss was on signoff/pending. The own rows' runs start after the specification's, so the
+slow-ramp dies, core_start's −1.6 mV runs and core_states made the last minutes.
 
 ## Variance
 

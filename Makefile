@@ -27,7 +27,7 @@ WATCH := python3 -m piesel.watch
 
 sim: $(COSIM)
 ifeq ($(SEED),)
-	@echo "make sim: one power-up transient of the whole reference at $(CORNER), about 9 minutes of one core"
+	@echo "make sim: one power-up transient of the whole reference at $(CORNER), about 8 minutes of one core"
 	@status=0; $(WATCH) build/sim -- $(SIGNOFF) sim $(CONFIG) powerup --corner $(CORNER) $(POWERUP_AT) \
 	    -j 1 --out build/sim || status=$$?; \
 	python3 -m piesel.report sim build/sim $(CORNER) && exit $$status

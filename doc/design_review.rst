@@ -206,7 +206,7 @@ The third review followed the first landing and its measured cases.
      - major
      - One power-up; figures printed from the run's own files whatever the statistic says; folders found by seed.
      - tests/test_report.py; each README command from a clean clone.
-     - From a clean clone of a8bf511: make sim CORNER=typ printed VREF 599.681 mV, pair 2 and a start-up of 303.0 us after about 10 minutes, beside the sign-off run; make mc SEED=7 printed the first die's figures (VREF error after selection +0.100%, forced −0.902%); make sim CORNER=typ SEED=7 printed the first choice die's figures (choice_match 1, VREF 600.572 mV, start-up 303.0 us). tests/test_report.py passes.
+     - From a clean clone of 8656d1c, beside its sign-off run: make sim CORNER=typ printed VREF 599.681 mV, pair 2 and a start-up of 303.0 us after about 10 minutes; make mc SEED=7 and make sim CORNER=typ SEED=7 printed the same figures as for a8bf511 below; make nodesets wrote both nodeset files; make layout drew, extracted and signed off the three blocks and printed the tempco at typ (8.37 ppm/°C, vbg 599.658 mV), saying that signoff/piesel.toml gives the blocks no layout, so both of its runs simulate the schematics. From a clean clone of a8bf511: make sim CORNER=typ printed VREF 599.681 mV, pair 2 and a start-up of 303.0 us after about 10 minutes, beside the sign-off run; make mc SEED=7 printed the first die's figures (VREF error after selection +0.100%, forced −0.902%); make sim CORNER=typ SEED=7 printed the first choice die's figures (choice_match 1, VREF 600.572 mV, start-up 303.0 us). tests/test_report.py passes.
    * - R19
      - VREF reaches 2.64 V during a 10 us ramp.
      - minor

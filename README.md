@@ -143,6 +143,10 @@ yield_accuracy, which is not measured while its bench is missing, and is listed 
 other miss was on signoff/pending. The own rows' runs start after the specification's, so the
 slow-ramp dies, core_start's −1.6 mV runs and core_states made the last minutes.
 
+The same run on a clean clone of 8656d1c, with that row removed, ended SIGNOFF OPEN with every miss
+on signoff/pending, in 49.4 minutes of wall time and 348 minutes of user CPU time, with four of the
+make commands above tried from another clone beside it.
+
 ## Variance
 
 `make variance` splits the VREF error of seeded dies by device group, each group's mismatch on

@@ -144,8 +144,8 @@ other miss was on signoff/pending. The own rows' runs start after the specificat
 slow-ramp dies, core_start's −1.6 mV runs and core_states made the last minutes.
 
 The same run on a clean clone of 8656d1c, with that row removed, ended SIGNOFF OPEN with every miss
-on signoff/pending, in 49.4 minutes of wall time and 348 minutes of user CPU time, with four of the
-make commands above tried from another clone beside it.
+on signoff/pending, in 49.4 minutes of wall time and 348 minutes of user CPU time, with four of this
+README's make commands tried from another clone beside it.
 
 ## Variance
 

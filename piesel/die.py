@@ -22,6 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from .accuracy import signed_worst_error_pct
+from .netlist import logical_lines
 from .ngshared import Ngspice, SpiceError, osdi_paths
 from .post import BenchError, check_core, powerup, read_transient
 from .selection import choice_match, margin, run_contests
@@ -123,14 +124,8 @@ SHIFTER_PORTS = (["vdd", "vdd_logic", "vss"] + [f"ctl{n}" for n in range(LINES)]
 
 def dc_top(text):
     """The reference's subcircuit as piesel_dc, its level shifters' line replaced by their DC outputs."""
-    statements = []
-    for line in text.splitlines():
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:].strip()
-        else:
-            statements.append(line)
     out, found = [], False
-    for line in statements:
+    for line in logical_lines(text):
         words = line.split()
         if words[:2] == [".subckt", "piesel"]:
             line = " ".join([".subckt", "piesel_dc"] + words[2:])

@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from .die import DieError, batch, environment
+from .netlist import NetlistError, logical_lines
 from .post import BenchError, check_core, core_ratio
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,23 +50,6 @@ GROUPS = {
     "core_support": [("core_support", lambda name, model: True)],
 }
 WHOLE = "whole_die"
-
-
-class NetlistError(ValueError):
-    """A netlist that cannot be split by group."""
-
-
-def logical_lines(text):
-    """Join '+' continuations; returns the logical lines, each a string without its newline."""
-    lines = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        if line.startswith("+"):
-            if not lines or not lines[-1].strip() or lines[-1].lstrip().startswith("*"):
-                raise NetlistError(f"line {number} continues no statement")
-            lines[-1] = lines[-1].rstrip() + " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def split_instance(line):

@@ -226,7 +226,7 @@ def batch_deck(corner, pins, levels_list, pin, vdd):
     return "\n".join(out) + "\n"
 
 
-def logic_nodes(levels, vdd, vdd_logic):
+def logic_nodes(levels, vdd):
     """Nodes set by the logic lines alone: the contest inverter and the comparator's off.
 
     The high-voltage lines themselves follow the logic lines through dc_top's sources.
@@ -387,7 +387,7 @@ class Die:
             nodes = {name: volts for name, volts in solution.items() if kept_node(name)}
         else:
             nodes = dict(self.shared)
-        nodes.update(logic_nodes(levels, self.corner["vdd"], self.corner["vdd_logic"]))
+        nodes.update(logic_nodes(levels, self.corner["vdd"]))
         if solution:
             nodes.update(bank_nodes(levels, solution))
         if pin is not None:

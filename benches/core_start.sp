@@ -36,8 +36,9 @@ Voffset vb_amp vb dc {offset_mv * 1e-3}
 * The transient runs at ngspice's default reltol of 1e-3 with the vntol and abstol of powerup, and
 * with KLU: at +1.6 mV the 1 ms ramp took 285 s of analysis with KLU against 1,036 s with Sparse
 * 1.3 at slow and 275 s against 366 s at typ, and the 10 us ramp at typ 48 s against 61 s, with the
-* same figures (settle_us, vref_peak_mv and release_pct to their printed digits, schematic). With KLU at a reltol of 1e-4 the 10 us ramp of the
-* typical corner had stopped at 30 us with a timestep too small in the npn13G2 array.
+* same figures (settle_us, vref_peak_mv and release_pct to their printed digits, schematic). With
+* KLU at a reltol of 1e-4 the 10 us ramp of the typical corner had stopped at 30 us with a timestep
+* too small in the npn13G2 array.
 .option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 klu
 .save v(vdd) v(vbg) v(core_ok) v(vref) v(xsupport.cn) @n.xsupport.xpx.nsg13_hv_pmos[ids]
 

@@ -39,7 +39,10 @@ Voffset vb_amp vb dc {offset_mv * 1e-3}
 * same figures (settle_us, vref_peak_mv and release_pct to their printed digits, schematic). With
 * KLU at a reltol of 1e-4 the 10 us ramp of the typical corner had stopped at 30 us with a timestep
 * too small in the npn13G2 array.
-.option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 klu
+* The 10 TOhm shunt from every node is powerup's. Without it, once the buffer's hold and the
+* error amplifier's followers were added, the 1 ms ramp stopped with a timestep too small in the
+* npn13G2 array at typ (+1.6 mV, 345 us) and slow (-1.6 mV, 550 us), schematic.
+.option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 rshunt=1e13 klu
 .save v(vdd) v(vbg) v(core_ok) v(vref) v(xsupport.cn) @n.xsupport.xpx.nsg13_hv_pmos[ids]
 
 .control

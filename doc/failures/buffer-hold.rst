@@ -1,32 +1,53 @@
-Buffer hold-off and core_states
-===============================
+Buffer hold-off and the DC decks
+================================
 
 Failure
 -------
 R19: before the core's current test passes, the output buffer's pass device follows the supply, and
-vref reaches 2.65, 2.02 and 2.94 V on the 10 us ramp at typ, slow and fast (core_start, schematic).
+vref reached 2.65, 2.02 and 2.94 V on the 10 us ramp at typ, slow and fast, and 0.64, 1.60 and
+0.61 V on the 1 ms ramp (core_start, schematic).
 
-A PMOS switch from vdd to the pass device's gate, driven by core_ok (w = 1 um, l = 0.5 um, in
-output_buffer_amp with core_ok as a new port), was tried on its own, with the core support as it is.
-On the 10 us ramp at typ it held vref below 352 mV until core_ok, but the peak only fell to 698 mV
-(+1.6 mV offset) and 711 mV (−1.6 mV), against the row's 660 mV: after core_ok, vref follows vbg,
-which overshoots by itself while the core settles (vbg 679 mV at 11 us, 658.6 mV from 12 to 30 us
-and 698 mV at 33.7 us, before it settles near 590 mV). The −1.6 mV run also stopped at 10.1 us
-with a timestep too small, and ran through with a 10 TOhm shunt from every node. The typical
-power-up kept its figures (599.68 mV, pair 2, 303.0 us, 101.47 uA). But core_states found no
-operating point in any of its twelve runs, each failing at its first closed loop, where Newton's
-method meets the switch's edge at core_ok; with en tied to vdd the same deck ran, and with the
-switch at l = 4 um the closed loop converged but three points of its sweeps did not. (Scratch runs
-of signoff sim on the working tree, schematic.)
+Four holds were tried, each on the pass device's gate.
+
+1. A PMOS switch from vdd to the gate, driven by core_ok (w = 1 um, l = 0.5 um, core_ok as a new
+   port of output_buffer_amp), with the core support as it is. On the 10 us ramp at typ it held vref
+   below 352 mV until core_ok, but the peak only fell to 698 mV (+1.6 mV offset) and 711 mV
+   (−1.6 mV): after core_ok vref follows vbg, which overshoots by itself while the core settles
+   (679 mV at 11 us and 698 mV at 33.7 us). core_states found no operating point in any of its
+   twelve runs, each failing at its first closed loop; with the switch's gate tied to vdd the
+   same deck ran, and with l = 4 um the closed loop converged but three points of its sweeps did not.
+2. A hold released once the buffer's own bias has flowed for a while (the hold kept now), with its
+   release path also switched by core_ok. core_states at typ found no operating point in any of its
+   four runs: each failed at the sweep's first point after the walk to −40 or 105 C. With the
+   switch's gate tied to vdd, or with the hold's output disconnected, the same run converged.
+3. The same bias hold, with a PMOS pair that kept it on while vinp exceeded vdd / 3, so that a
+   core in its high-current state below 1.8 V could not reach the pin. core_states at typ failed at
+   2.7 V (−40 and 105 C, two of four runs), and still did with nodesets for the new nodes and with
+   the divider at w = 1 um.
+4. The bias hold with a long diode (w = 0.5 um, l = 20 um) in its release path, meant to keep the
+   hold on below about 2 V of supply. At slow and −40 C the diode sat at only 0.62 V with the hold's
+   small current, and the hold let go at 1.24 V of supply, as with a short diode.
+
+(core_states and core_start runs of scratch copies of the signoff sim run folders, schematic.)
 
 Cause
 -----
-The hold acts at core_ok, but the peak that remains is the core's own overshoot after core_ok, and
-a hard switch on a node of the buffer's loop gives the DC sweeps that cross core_ok's edges a step
-that Newton's method cannot follow.
+A hold driven by a comparison with a sharp edge (core_ok, or vinp against a share of vdd) switches
+the buffer between two states that are far apart, and Newton's method meets that edge whenever it
+wanders past it, in the walk to another temperature as much as in the sweeps. The core's
+overshoot after core_ok was longer than it had to be, because the error amplifier was dead for
+20 us after the ramp (doc/failures/amp-sink-gates.rst). On the 1 ms ramp at slow the core sits in a
+high-current state from about 1.2 to 1.7 V of supply, with vbg up to 1.11 V, because the error
+amplifier has no headroom there, and every hold that lets go on the bias alone lets go inside it.
 
 Fix
 ---
-Not fixed. The switch is taken out again, and vref_peak stays open in signoff/pending. A fix needs
-the core to settle without overshoot before the buffer follows it, or a hold that lasts past the
-core's settling, and a hold whose DC transfer is smooth enough for core_states.
+The error amplifier's sink gates are charged by followers, so the core settles 7 to 17 us after a
+10 us ramp with a much smaller overshoot. The buffer holds its pass device off until its bias has
+flowed for about 2 us (XH1 to XH6 and XHD in cells/output_buffer.spice). That hold only changes
+state at a small fraction of the bias current, which no DC deck reaches. On the 10 us ramp vref now
+peaks at 594, 598 and 646 mV at typ, slow and fast (+1.6 mV), and on the 1 ms ramp at 587 to 652 mV
+at typ and fast (scratch runs of core_start's deck, schematic).
+
+Not fixed: on the 1 ms ramp at slow vref still follows vbg's high-current state to 1.60 V at a
+supply of 1.62 V. vref_peak stays in signoff/pending with that figure.

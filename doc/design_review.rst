@@ -210,15 +210,15 @@ The third review followed the first landing and its measured cases.
    * - R19
      - VREF reaches 2.64 V during a 10 us ramp.
      - minor
-     - Not fixed: the hold-off went with the core support rework, which relaxed (doc/failures/core-support-relaxation.rst). A PMOS switch on the pass device's gate, driven by core_ok, was tried alone and taken out again: the peak fell only to 698 and 711 mV at typ, vbg's own overshoot after core_ok, and core_states found no operating point with it (doc/failures/buffer-hold.rst).
+     - Partly fixed. The buffer holds its pass device off until its own bias has flowed for about 2 us, and the error amplifier's sink gates are charged by followers, so the core settles within 7 to 19 us of a 10 us ramp with a smaller overshoot (doc/failures/amp-sink-gates.rst). Holds on core_ok or on a share of the supply left the DC decks with no operating point (doc/failures/buffer-hold.rst). On the 1 ms ramp at slow the core passes through a high-current state below 1.7 V of supply, and vref still follows it.
      - Own row vref_peak on core_start, both ramps, every corner.
-     - vref_peak missed: 2.65 V, 2.02 V and 2.94 V on the 10 us ramp at typ, slow and fast, 0.64, 1.60 and 0.61 V on the 1 ms ramp (core_start, sign-off run of a8bf511); listed in signoff/pending.
+     - RESULT_R19
    * - R20
      - Two resistors are rhigh.
      - minor
-     - Not fixed, for the same reason as R19.
+     - Not fixed. The rppd replacement went with the core support rework, which relaxed (doc/failures/core-support-relaxation.rst), and a second one is described under the result.
      - The device list of cells/core_support.spice.
-     - rhigh stays in the current detector and the supply divider; listed in signoff/pending.
+     - rhigh stays in the current detector and the supply divider; listed in signoff/pending. An rppd detector, its foot shunted by npn13G2 units to hold the release, core_ok and over-current points over temperature, stopped the typical 10 us ramp with a timestep too small and was not taken (doc/failures/detector-shunt-timestep.rst).
    * - R21
      - The mean of eight offsets cannot check the rest's 0.08 mV line.
      - major

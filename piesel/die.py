@@ -78,6 +78,11 @@ MAX_STEPPED = 3
 # place of the bench's 100 ns: slow die 1 of the sign-off's draw stops at 13.08 us at 100 ns and
 # runs through at 20 ns, in 762 s of analysis (doc/failures/transient-timestep.rst)
 FINE_STEP = "20n"
+
+# A 0.1 fF capacitor from every node to ground, the transient's last attempt
+# Fast choice die 1 stopped at 131.0 us, at a contest's edge, with the 100 ns and the 20 ns
+# largest step, and ran through with it (doc/failures/transient-timestep.rst).
+CSHUNT = "cshunt=1e-16"
 # Transient lengths of a choice die: the normal power-up, and the slow ramp with its early reset
 TRANSIENTS = {"normal": (10, 20, 370), "slow_ramp": (1000, 5, 1150)}
 
@@ -695,14 +700,17 @@ def dc_die(corner, full=True):
     return figures, records, forced, die
 
 
-def transient_deck(corner, ramp_us, rst_us, tstop_us, largest_step=None):
+def transient_deck(corner, ramp_us, rst_us, tstop_us, largest_step=None, shunted=False):
     """The power-up deck of the benches, with this die's header, cells and the logic library.
 
-    largest_step replaces the bench's largest time step of 100 ns.
+    largest_step replaces the bench's largest time step of 100 ns; shunted adds CSHUNT to its options.
     """
     body = (ROOT / "benches" / "powerup.sp").read_text().splitlines()
-    kept, stepped = [], False
+    kept, stepped, options = [], False, False
     for line in body[1:]:
+        if shunted and line.startswith(".option "):
+            line = f"{line} {CSHUNT}"
+            options = True
         if line.startswith(".include cells/piesel.spice"):
             continue
         if line.startswith(".param ramp_us"):
@@ -715,6 +723,8 @@ def transient_deck(corner, ramp_us, rst_us, tstop_us, largest_step=None):
         kept.append(line.replace("$ROOT", str(ROOT)))
     if largest_step and not stepped:
         raise DieError("the power-up bench has no tran line")
+    if shunted and not options:
+        raise DieError("the power-up bench has no .option line")
     head = ["piesel die, power-up transient", f".include {corner['header']}",
             f".include {corner['netlist']}", f".include {ROOT / 'cells' / 'piesel.spice'}"]
     return "\n".join(head + kept) + "\n"
@@ -787,17 +797,20 @@ def choice(corner, transient="normal"):
     # Run the transient in its own ngspice, with the same header and so the same draw
     deck = corner["folder"] / "transient.sp"
     ramp_us, rst_us, tstop_us = TRANSIENTS[transient]
-    deck.write_text(transient_deck(corner, ramp_us, rst_us, tstop_us))
-    try:
-        batch(corner, deck.name, "transient.log")
-    except DieError:
-        stop = timestep_failure((corner["folder"] / "transient.log").read_text(errors="replace"))
-        if stop is None:
-            raise
-        print(f"note: the transient stopped with a timestep too small at {1e6 * stop:.2f} us; "
-              f"it runs again with a largest step of {FINE_STEP}", flush=True)
-        deck.write_text(transient_deck(corner, ramp_us, rst_us, tstop_us, FINE_STEP))
-        batch(corner, deck.name, "transient_fine.log")
+    attempts = [("transient.log", {}, None),
+                ("transient_fine.log", {"largest_step": FINE_STEP}, f"a largest step of {FINE_STEP}"),
+                ("transient_shunt.log", {"shunted": True}, f"{CSHUNT} from every node")]
+    for number, (log, settings, what) in enumerate(attempts):
+        deck.write_text(transient_deck(corner, ramp_us, rst_us, tstop_us, **settings))
+        try:
+            batch(corner, deck.name, log)
+            break
+        except DieError:
+            stop = timestep_failure((corner["folder"] / log).read_text(errors="replace"))
+            if stop is None or number + 1 == len(attempts):
+                raise
+            print(f"note: the transient stopped with a timestep too small at {1e6 * stop:.2f} us; "
+                  f"it runs again with {attempts[number + 1][2]}", flush=True)
     measured = powerup(corner["folder"])
     if measured["ready_us"] * 1e-6 + PAST_READY > tstop_us * 1e-6:
         raise DieError(f"ready rises at {measured['ready_us']:.1f} us, less than "

@@ -145,6 +145,14 @@ def test_transient_deck_takes_a_finer_largest_step():
     assert coarse == ["tran $&tstep $&tstop_s 0 100n"] and fine == ["tran $&tstep $&tstop_s 0 20n"]
 
 
+def test_transient_deck_adds_the_capacitive_shunt_to_its_options():
+    plain = [line for line in transient_deck(CORNER, 10, 20, 370).splitlines() if line.startswith(".option")]
+    shunted = [line for line in transient_deck(CORNER, 10, 20, 370, shunted=True).splitlines()
+               if line.startswith(".option")]
+    assert len(plain) == 1 and "cshunt" not in plain[0]
+    assert shunted == [plain[0] + " cshunt=1e-16"]
+
+
 def test_timestep_failure_reads_the_stop_time():
     from piesel.die import timestep_failure
     log = ("doAnalyses: TRAN:  Timestep too small; time = 7.19354e-06, timestep = 1.25e-19: trouble with "

@@ -76,3 +76,23 @@ pair that the rule picks from the die's DC contests, its forced-pair VREF is 0.0
 die's, and its start-up is 320.0 us (`signoff sim signoff/piesel.toml choice choice_slow_ramp` on
 aaf6abe, schematic, 847 s of CPU time for the die). survivor_choice and choice_startup are met at
 typ, slow and fast in that run, each of the six dies matching.
+
+The buffer's hold and the amplifier's followers
+-----------------------------------------------
+With the buffer's hold and the error amplifier's followers added, the sign-off run of e91377c on a
+clean clone lost three runs the same way, again on the first unit of the 1x array: core_start at
+typ with +1.6 mV at 5.84 us of the 10 us ramp, core_start at typ with −1.6 mV at 345 us of the
+1 ms ramp, and fast choice die 1 at 131.0 us, at a contest's edge, with the 100 ns and then the
+20 ns largest step. The core was still off in both core_start runs.
+
+On copies of those run folders (schematic, batch ngspice, one thread), an itl4 of 100, a gmin of
+1e-14 and maxord 2 stopped at the same points. A 50 ns largest step carried the typical 10 us run
+through but stopped slow −1.6 mV at 7.28 us, which had run through at 100 ns. A 0.1 fF capacitor
+from every node to ground (cshunt = 1e-16) carried both typical runs and the fast choice die
+through, but stopped slow +1.6 mV at 9.52 us of the 10 us ramp and typical −1.6 mV at 345 us of
+the 1 ms ramp. The trapezoidal method carried all six 10 us runs through.
+
+core_start now integrates with the trapezoidal method. The power-up deck keeps Gear's method, with
+which its three corners ran through, and the choice bench runs a die that stops at both steps a
+third time with the capacitive shunt. A capacitor changes no operating point, so the comparison
+with the DC die holds.

@@ -88,8 +88,11 @@ transient's last 20 us, 0.022 mV apart (doc/failures/slow-ramp-check.rst).
 
 With nominal devices the contests are decided by systematic effects alone, so the chosen pair of
 powerup only shows that the sequence runs. The VREF figures of the powerup bench are the mean of
-the last 20 us. VREF follows the supply up to the end of the 10 us ramp, before the core is up,
-because the buffer is not held off (vref_peak in signoff/pending).
+the last 20 us. The buffer holds its pass device off until its own bias has flowed for about
+2 us, so vref stays low through a supply ramp and the core's overshoot at the start-up's release.
+On the 1 ms ramp at slow the core still passes through a high-current state between about 1.2 and
+1.7 V of supply, where the error amplifier has no headroom, and vref follows it to 1.6 V
+(vref_peak in signoff/pending, doc/failures/buffer-hold.rst).
 
 ![Power-up at typ](doc/powerup_typ.png)
 

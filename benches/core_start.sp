@@ -39,12 +39,7 @@ Voffset vb_amp vb dc {offset_mv * 1e-3}
 * same figures (settle_us, vref_peak_mv and release_pct to their printed digits, schematic). With
 * KLU at a reltol of 1e-4 the 10 us ramp of the typical corner had stopped at 30 us with a timestep
 * too small in the npn13G2 array.
-* The trapezoidal method and the 10 TOhm shunt from every node came with the buffer's hold and the
-* error amplifier's followers. With Gear's method runs stopped with a timestep too small in the
-* npn13G2 array while the core was still off, at typ with +1.6 mV at 5.84 us of the 10 us ramp
-* and with -1.6 mV at 345 us of the 1 ms ramp. A 50 ns largest step, an itl4 of 100 and a 0.1 fF
-* shunt each moved the failure to another run (doc/failures/transient-timestep.rst).
-.option method=trap reltol=1e-3 abstol=1e-11 vntol=1e-5 rshunt=1e13 klu
+.option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 klu
 .save v(vdd) v(vbg) v(core_ok) v(vref) v(xsupport.cn) @n.xsupport.xpx.nsg13_hv_pmos[ids]
 
 .control
@@ -54,7 +49,8 @@ let tstep = 100n
 
 * Limit the step to 100 ns
 * Between about 1.8 and 2.6 V of a slow ramp the core cycles between its over-current clamp and
-* the starved amplifier. Longer steps across those edges end in a timestep failure.
+* the starved amplifier, and after a 10 us ramp the amplifier leaves its rail some 20 us later in
+* one fast step. Longer steps across those edges end in a timestep failure.
 let tmax = 100n
 
 tran $&tstep $&tstop 0 $&tmax

@@ -13,14 +13,6 @@ XPC  vcn  ib   vdd vdd sg13_hv_pmos w=1u l=8u    ; 0.5 uA into the cascode bias
 XNR  nr   nr   rr  vss sg13_hv_nmos w=40u l=25u ng=4 ; a quarter of a sink
 XRR  rr   vss  vss rppd w=1u l=577u b=0         ; 150 kOhm, the sinks' 0.15 V drop
 
-* Sink gate kick
-* nr drives some 10,000 um2 of gates from a 1 uA diode, and after a supply ramp it took 20 us to
-* rise while the tail held the folding nodes and the load gates pl at the rail. While a folding
-* node sits a threshold above nr, XFA charges nr from vdd and XFB moves charge from pl into nr.
-* In operation the folding nodes sit some 0.4 V below nr and both are off.
-XFA  vdd  fold_a nr vss sg13_hv_nmos w=2u l=1u ; gate loads on fold_a and fold_b matched
-XFB  pl   fold_b nr vss sg13_hv_nmos w=2u l=1u
-
 * Cascode gate
 * The diode runs at four times the sinks' density and its resistor drops less than theirs, so
 * the sinks keep 30 to 140 mV of saturation margin at 0.2 to 3 times the current while fold_a

@@ -47,19 +47,6 @@ XC1 gate miller cap_cmim w=54u l=54u ; 4.4 pF, first stage crosses unity near 2.
 * output pole lies below the crossover. A larger Rz costs gain margin at 2 mA.
 XR1 miller vout vss rppd w=1u l=66u ; 17 kOhm
 
-* hold the pass device off
-* hn stays low, and XH1 holds the pass device's gate at vdd, until the bias has flowed for about
-* 2 us. Without the hold vref followed the supply during a ramp, and then the core's overshoot
-* at the start-up's release. A hold on core_ok, or on a divider of vdd against vinp, left the DC
-* decks with no operating point.
-XH1 gate hn vdd vdd sg13_hv_pmos w=1u l=0.5u
-XH2 hd   ib vss vss sg13_hv_nmos w=12u l=30u ; 2 uA once the bias flows, four times the load XH4
-XHD hp   hp hd  vss sg13_hv_nmos w=1u l=10u ; keeps the hold below about 1.2 V of supply
-XH4 hp   vss vdd vdd sg13_hv_pmos w=0.5u l=100u ; weak load, on with no bias current
-XCH vdd  hp cap_cmim w=40u l=40u ; 2.4 pF, holds hp at vdd through a ramp and sets the delay
-XH5 hn   hp vdd vdd sg13_hv_pmos w=4u l=0.5u ; threshold near 0.55 vdd
-XH6 hn   hp vss vss sg13_hv_nmos w=0.5u l=2u
-
 * filter the input
 * The core drives vinp through 100 kOhm, and the Cgs of XM9 would put a pole at a few MHz into the loop.
 XC2 vinp vss cap_cmim w=60u l=60u ; 5.4 pF holds vinp

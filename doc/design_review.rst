@@ -210,9 +210,9 @@ The third review followed the first landing and its measured cases.
    * - R19
      - VREF reaches 2.64 V during a 10 us ramp.
      - minor
-     - Partly fixed. The buffer holds its pass device off until its own bias has flowed for about 2 us, and the error amplifier's sink gates are charged by followers, so the core settles within 7 to 19 us of a 10 us ramp with a smaller overshoot (doc/failures/amp-sink-gates.rst). Holds on core_ok or on a share of the supply left the DC decks with no operating point (doc/failures/buffer-hold.rst). On the 1 ms ramp at slow the core passes through a high-current state below 1.7 V of supply, and vref still follows it.
+     - Not fixed. The hold-off went with the core support rework, which relaxed (doc/failures/core-support-relaxation.rst). A PMOS switch on the pass device's gate driven by core_ok, and holds on core_ok or on a share of the supply, left the DC decks with no operating point. A hold on the buffer's own bias, with followers that wake the error amplifier after a ramp (doc/failures/amp-sink-gates.rst), met the peak on every ramp but the slow 1 ms one and was taken out again, because core_ok dropped during the contests of fast choice die 2 (doc/failures/buffer-hold.rst).
      - Own row vref_peak on core_start, both ramps, every corner.
-     - RESULT_R19
+     - vref_peak missed: 2.65 V, 2.02 V and 2.94 V on the 10 us ramp at typ, slow and fast, 0.64, 1.60 and 0.61 V on the 1 ms ramp (core_start, sign-off run of a8bf511); with the bias hold, 594.6, 606.4 and 597.4 mV and 635.1, 1,596 and 587.5 mV (sign-off run of 73cc477, taken out again); listed in signoff/pending.
    * - R20
      - Two resistors are rhigh.
      - minor

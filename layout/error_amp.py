@@ -128,10 +128,9 @@ sinks = {"A": SINK_A, "B": SINK_B}
 add_row("n", [("vss", matched("DABBAABBAABBAABBAD", sinks, dummy_s))])
 add_row("n", [("vss", matched("DBAABBAABBAABBAABD", sinks, dummy_s))])
 
-# Sink replica and vmid sink interleaved, the cascode gate diode and the sink gate kick beside them
+# Sink replica and vmid sink interleaved, the cascode gate diode beside them
 add_row("n", [("vss", matched("DABBAABBAD", {"A": REPLICA, "B": VMID_SINK}, dummy_s)
-               + [2.0, ("rc", "vcn", "vcn", 2.5, 25.0, "XNC"),
-                  2.0, ("nr", "fold_a", "vdd", 2.0, 1.0, "XFA"), ("nr", "fold_b", "pl", 2.0, 1.0, "XFB")])])
+               + [2.0, ("rc", "vcn", "vcn", 2.5, 25.0, "XNC")])])
 
 # Sink and small resistors below
 place_bank(*BANKS[1])

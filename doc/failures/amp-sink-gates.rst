@@ -19,10 +19,17 @@ and while the loads were still off the output branch pulled eaout and vg down.
 
 Fix
 ---
-Two small followers, XFA from vdd and XFB from pl, drive nr while a folding node sits a threshold
-above it. They charge nr from the supply and move charge from pl into nr, and they turn off once
-the sinks take the tail's current. In operation the folding nodes sit some 0.4 V below nr, so
-both are off, and their equal gate loads keep the folding nodes matched. The settled vbg is
-unchanged to 0.01 mV at typ, slow and fast. settle_us on the 10 us ramp fell to 7.3 and 7.4 us
-at typ (both offsets), 9.4 and 16.5 us at slow and 11.0 and 10.6 us at fast (core_start, signoff
-sim of the working tree, schematic).
+Tried and taken out again. Two small followers, XFA from vdd and XFB from pl, drove nr while a
+folding node sat a threshold above it. They charged nr from the supply and moved charge from pl
+into nr, and they turned off once the sinks took the tail's current. In operation the folding
+nodes sit some 0.4 V below nr, so both were off, and the settled vbg was unchanged to 0.01 mV at
+typ, slow and fast. settle_us on the 10 us ramp fell to 5.9 and 6.0 us at typ (both offsets),
+18.8 and 18.6 us at slow and 10.0 and 5.1 us at fast (sign-off run of 73cc477 on a clean clone,
+schematic, with the buffer's hold of doc/failures/buffer-hold.rst beside them).
+
+In that run fast choice die 2 never raised ready: core_ok fell from 26.9 to 37.0 us and again for
+1.4 us at 267.4 us, during the contests, and the logic started the selection again each time. At
+fast the core_ok test sits at about 98% of the final current, so a small disturbance of va or of
+the core's current trips it. The followers and the hold went out together, since there was no
+time left to tell which of them disturbs the core, and the amplifier keeps its 20 us wake-up. A
+fix needs the followers with a core_ok test that has more margin at fast.

@@ -16,7 +16,7 @@ Four holds were tried, each on the pass device's gate.
    (679 mV at 11 us and 698 mV at 33.7 us). core_states found no operating point in any of its
    twelve runs, each failing at its first closed loop; with the switch's gate tied to vdd the
    same deck ran, and with l = 4 um the closed loop converged but three points of its sweeps did not.
-2. A hold released once the buffer's own bias has flowed for a while (the hold kept now), with its
+2. A hold released once the buffer's own bias has flowed for a while (the last form below), with its
    release path also switched by core_ok. core_states at typ found no operating point in any of its
    four runs: each failed at the sweep's first point after the walk to −40 or 105 C. With the
    switch's gate tied to vdd, or with the hold's output disconnected, the same run converged.
@@ -42,12 +42,14 @@ amplifier has no headroom there, and every hold that lets go on the bias alone l
 
 Fix
 ---
-The error amplifier's sink gates are charged by followers, so the core settles 7 to 17 us after a
-10 us ramp with a much smaller overshoot. The buffer holds its pass device off until its bias has
-flowed for about 2 us (XH1 to XH6 and XHD in cells/output_buffer.spice). That hold only changes
-state at a small fraction of the bias current, which no DC deck reaches. On the 10 us ramp vref now
-peaks at 594, 598 and 646 mV at typ, slow and fast (+1.6 mV), and on the 1 ms ramp at 587 to 652 mV
-at typ and fast (scratch runs of core_start's deck, schematic).
-
-Not fixed: on the 1 ms ramp at slow vref still follows vbg's high-current state to 1.60 V at a
-supply of 1.62 V. vref_peak stays in signoff/pending with that figure.
+Not fixed. The last form was the bias hold alone (XH1 to XH6, XHD and a 2.4 pF XCH in
+output_buffer_amp), beside followers that wake the error amplifier after a ramp
+(doc/failures/amp-sink-gates.rst). In the sign-off run of 73cc477 on a clean clone (schematic) it
+held vref_peak to 594.6, 606.4 and 597.4 mV on the 10 us ramp at typ, slow and fast and to 635.1
+and 587.5 mV on the 1 ms ramp at typ and fast, and core_states found exactly one state in all
+twelve runs after the nodesets were written again with the hold's nodes. On the 1 ms ramp at slow
+the hold let go near 1.48 V of supply, inside the core's high-current state, and vref reached
+1.60 V. In the same run fast choice die 2 never raised ready, because core_ok dropped during its
+contests, so survivor_choice and choice_startup lost a value at fast. Both circuits were taken out
+again, and vref_peak stays in signoff/pending. A fix needs a core_ok test with more margin at fast
+and a hold that stays on until about 1.8 V at slow.

@@ -92,7 +92,9 @@ from every node to ground (cshunt = 1e-16) carried both typical runs and the fas
 through, but stopped slow +1.6 mV at 9.52 us of the 10 us ramp and typical −1.6 mV at 345 us of
 the 1 ms ramp. The trapezoidal method carried all six 10 us runs through.
 
-core_start now integrates with the trapezoidal method. The power-up deck keeps Gear's method, with
-which its three corners ran through, and the choice bench runs a die that stops at both steps a
-third time with the capacitive shunt. A capacitor changes no operating point, so the comparison
-with the DC die holds.
+The sign-off run of 73cc477 took the trapezoidal method for core_start, whose twelve runs all gave
+values, and ran fast choice die 1 a third time with the capacitive shunt, which carried it
+through. The hold and the followers were then taken out again (doc/failures/buffer-hold.rst), and
+core_start went back to Gear's method, with which the circuits without them had run through. The
+choice bench keeps the third attempt with the capacitive shunt for a die that stops at both steps.
+A capacitor changes no operating point, so the comparison with the DC die holds.

@@ -88,11 +88,11 @@ transient's last 20 us, 0.022 mV apart (doc/failures/slow-ramp-check.rst).
 
 With nominal devices the contests are decided by systematic effects alone, so the chosen pair of
 powerup only shows that the sequence runs. The VREF figures of the powerup bench are the mean of
-the last 20 us. The buffer holds its pass device off until its own bias has flowed for about
-2 us, so vref stays low through a supply ramp and the core's overshoot at the start-up's release.
-On the 1 ms ramp at slow the core still passes through a high-current state between about 1.2 and
-1.7 V of supply, where the error amplifier has no headroom, and vref follows it to 1.6 V
-(vref_peak in signoff/pending, doc/failures/buffer-hold.rst).
+the last 20 us. VREF follows the supply up to the end of the 10 us ramp, before the core is up,
+because the buffer is not held off (vref_peak in signoff/pending). A hold on the buffer's own bias,
+with followers that wake the error amplifier after a ramp, met the peak on the 10 us ramp at every
+corner but made core_ok drop during the contests of fast choice die 2, so it was taken out again
+(doc/failures/buffer-hold.rst).
 
 ![Power-up at typ](doc/powerup_typ.png)
 
@@ -301,8 +301,7 @@ well of its own on its source, with the PMOS switches and inverters beside them.
 NMOS rows: the folding cascodes XKA and XKB as D A B B A D with the NMOS switches and inverters,
 the folding sinks XSA and XSB in two rows of sixteen fingers (w = 10 um, l = 25 um) in common
 centroid, A B B A on the first row and B A A B on the second, and the sink replica XNR with the
-vmid sink XNV interleaved and the cascode diode XNC beside them, followed by the sink gate kick
-XFA and XFB side by side (w = 2 um, l = 1 um). The sink resistors XRSA and XRSB
+vmid sink XNV interleaved and the cascode diode XNC beside them. The sink resistors XRSA and XRSB
 (60 strips, w = 4 um) and the small resistors XRR, XRV, XRC and XRQ (116 strips, w = 1 um) are
 the two banks at the bottom. Two resistors of one size are interleaved A B B A, the four small
 ones evenly, and every bank has a dummy strip at each end.
@@ -326,12 +325,12 @@ schematic should write each resistor as its strips in series.
 
 | Check (`signoff run signoff/error_amp.toml -j 2`) | Result | Time |
 |---|---|---|
-| Size | 581.0 um by 350.7 um, error_amp.area_um2 = 2.0375e5 | |
-| DRC, the kit's decks | 0 errors | 163 s |
-| LVS | match, 36 devices and 15 ports | 6 s |
-| Extraction (capacitance) | done | 6 s |
-| amp_gain, extracted: typ, slow, fast | 104.00, 111.21, 89.67 dB (at least 80) | 250 s |
-| The whole run | SIGNOFF PASS | 4 min 11 s |
+| Size | 581.0 um by 344.3 um, error_amp.area_um2 = 2.0003e5 | |
+| DRC, the kit's decks | 0 errors | 134 s |
+| LVS | match | 4 s |
+| Extraction (capacitance) | done | 4 s |
+| amp_gain, extracted: typ, slow, fast | 104.00, 111.21, 89.67 dB (at least 80) | 243 s |
+| The whole run | SIGNOFF PASS | 4 min 4 s |
 | layout/rules.py | 0 violations of LU.b and the wide-metal rules | 1 s |
 
 The amp_alone bench runs the amplifier with a pair of the candidates' size in the deck, ib from

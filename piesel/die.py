@@ -800,7 +800,7 @@ def choice(corner, transient="normal"):
     attempts = [("transient.log", {}, None),
                 ("transient_fine.log", {"largest_step": FINE_STEP}, f"a largest step of {FINE_STEP}"),
                 ("transient_shunt.log", {"shunted": True}, f"{CSHUNT} from every node")]
-    for number, (log, settings, what) in enumerate(attempts):
+    for number, (log, settings, _) in enumerate(attempts):
         deck.write_text(transient_deck(corner, ramp_us, rst_us, tstop_us, **settings))
         try:
             batch(corner, deck.name, log)

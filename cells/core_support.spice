@@ -31,8 +31,7 @@ XQC  ib_cmp vcas pcc pcc sg13_hv_pmos w=10u l=2u
 * and holds the release point near 75% of the final current from -40 to 105 C.
 XPX  px   vg   vdd vdd sg13_hv_pmos w=7.5u l=30u ; an eighth of the core current
 XQX  det  vcas px  px  sg13_hv_pmos w=2.5u l=2u
-XRX1 det  dq   vss rhigh w=1u l=95u b=0        ; tuned on the release point
-XRX3 dq   dh   vss rhigh w=1u l=250u b=0       ; tap at 0.86 det for the core_ok test
+XRX1 det  dh   vss rhigh w=1u l=345u b=0       ; tuned on the release point
 XRX2 dh   vss  vss rhigh w=1u l=345u b=0       ; tap at det / 2 for the overcurrent test
 
 * Comparator, det > va
@@ -42,14 +41,25 @@ XP2  co   va   ct  ct  sg13_hv_pmos w=4u l=4u
 XN1  c1   c1   vss vss sg13_hv_nmos w=2u l=4u
 XN2  co   c1   vss vss sg13_hv_nmos w=3u l=4u ; 1.5 times XN1, so co stays low while det and va both sit near zero
 
-* Comparator, 0.86 det > va
-* core_ok asks for about 87% of the final current, more than the start-up's release. A core whose
-* error amplifier is starved at a low supply rests between the two and must not pass.
+* Current test for core_ok
+* dk = I/8 * Rk plus a foot of npn13G2 across Rf, all rppd, so the test follows the core's own
+* resistors over the kit's corners. The foot runs at about a fifth of the current density of the
+* core's 1x units, so dk - va gains a PTAT share that holds the trip between 80 and 87% of the final
+* current from -40 to 105 C. Below the foot's knee dk = I/8 * (Rk + Rf), 0.79 times va = I * R1.
+XPY  py   vg   vdd vdd sg13_hv_pmos w=7.5u l=30u ; an eighth of the core current
+XQY  dk   vcas py  py  sg13_hv_pmos w=2.5u l=2u
+XRK  dk   df   vss rppd w=1u l=327u b=0        ; 85 kOhm, sets the trip
+XRF  df   vss  vss rppd w=1u l=3846u b=0       ; 1 MOhm, keeps the foot below va at low current
+Xfoot df   df   vss npn_foot32                  ; 128 unit areas, 2 nA each at 27 C against 11 nA in the core
+
+* Comparator, dk > va
+* Balanced, so the threshold is the ladder's alone. Large devices keep its offset near 1 mV (1 sigma),
+* about 1.5% of the trip at 105 C.
 XPQ  cq   vg   vdd vdd sg13_hv_pmos w=5u l=30u ; 0.5 uA tail
-XP7  q1   dq   cq  cq  sg13_hv_pmos w=4u l=4u
-XP8  qo   va   cq  cq  sg13_hv_pmos w=4u l=4u
-XN7  q1   q1   vss vss sg13_hv_nmos w=2u l=4u
-XN8  qo   q1   vss vss sg13_hv_nmos w=3u l=4u ; as XN2
+XP7  q1   dk   cq  cq  sg13_hv_pmos w=20u l=4u
+XP8  qo   va   cq  cq  sg13_hv_pmos w=20u l=4u
+XN7  q1   q1   vss vss sg13_hv_nmos w=8u l=20u
+XN8  qo   q1   vss vss sg13_hv_nmos w=8u l=20u
 
 * Comparator, det / 2 > va
 * Above about 1.5 times the final current the error amplifier's bias has no headroom left, and
@@ -107,4 +117,33 @@ XSV  vcas cn   vss vss sg13_hv_nmos w=0.5u l=4u ; opens the cascodes, whose own 
 XCWV vg   vss  cparasitic c=100f ; mirror gates across the core
 XCWC vcas vss  cparasitic c=60f
 XCWD det  vss  cparasitic c=20f
+XCWK dk   vss  cparasitic c=20f
 .ends core_support
+
+* The current test's foot, 32 npn13G2 of four unit areas each
+* Nx=4 as fewer instances cost less in every analysis. The model draws its 10% IS mismatch once for
+* each instance, so the foot's IS varies by 1.8%, about 0.5 mV at the trip.
+.subckt npn_foot32 c b e
+XG1 c b e npn_foot16
+XG2 c b e npn_foot16
+.ends npn_foot32
+
+* Sixteen npn13G2, selft=0 as in the core, since each carries about 8 nA
+.subckt npn_foot16 c b e
+XQ1  c b e e npn13G2 Nx=4 selft=0
+XQ2  c b e e npn13G2 Nx=4 selft=0
+XQ3  c b e e npn13G2 Nx=4 selft=0
+XQ4  c b e e npn13G2 Nx=4 selft=0
+XQ5  c b e e npn13G2 Nx=4 selft=0
+XQ6  c b e e npn13G2 Nx=4 selft=0
+XQ7  c b e e npn13G2 Nx=4 selft=0
+XQ8  c b e e npn13G2 Nx=4 selft=0
+XQ9  c b e e npn13G2 Nx=4 selft=0
+XQ10 c b e e npn13G2 Nx=4 selft=0
+XQ11 c b e e npn13G2 Nx=4 selft=0
+XQ12 c b e e npn13G2 Nx=4 selft=0
+XQ13 c b e e npn13G2 Nx=4 selft=0
+XQ14 c b e e npn13G2 Nx=4 selft=0
+XQ15 c b e e npn13G2 Nx=4 selft=0
+XQ16 c b e e npn13G2 Nx=4 selft=0
+.ends npn_foot16

@@ -13,6 +13,12 @@ XMB4 tail2 on tailcopy2 vss sg13_hv_nmos w=4u l=0.45u ; as XMB2
 * Hold ib steady against the strobe's edges. Without it the transient stalls on this node at some mismatch draws.
 XC3 ib vss cap_cmim w=7u l=7u ; 75 fF
 
+* decouple the tail sources' drains
+* They float while on is low. Without these the power-up at the fast process and 27 C stops with a
+* timestep too small on tailcopy1 as on rises.
+XC4 tailcopy1 vss cap_cmim w=5u l=5u ; 40 fF
+XC5 tailcopy2 vss cap_cmim w=5u l=5u ; as XC4
+
 * amplify the input
 XM1 prem eaout tail1 vss sg13_hv_nmos w=8u l=1.5u ng=2 ; 12 um2 gives 2.9 mV pair sigma at 29 fF input
 XM2 prep vmid tail1 vss sg13_hv_nmos w=8u l=1.5u ng=2 ; matched to XM1

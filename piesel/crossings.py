@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
 OUT = ROOT / "build" / "crossings"
 DOCUMENT = ROOT / "doc" / "crossings.rst"
-CORNERS = ("slow_cold_high", "fast_hot_low", "hbt_wcs_res_bcs", "hbt_bcs_res_wcs")
+CORNERS = ("slow_cold_high", "fast_hot_low", "hbt_wcs_res_bcs", "ss_hbt_wcs_res_bcs", "hbt_bcs_res_wcs")
 # The shortest bench of each block, with the settings that make one run of it
 BENCHES = {
     "tempco": ("banba_core, core_support", []),

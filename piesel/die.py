@@ -24,7 +24,7 @@ import numpy as np
 from .accuracy import signed_worst_error_pct
 from .netlist import logical_lines
 from .ngshared import Ngspice, SpiceError, osdi_paths
-from .post import BenchError, check_core, powerup, read_transient
+from .post import BenchError, check_core, powerup, read_transient, strobe_edges
 from .selection import choice_match, margin, run_contests
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,12 +40,12 @@ PAST_READY = 30e-6  # a choice transient's least run after ready, past the closi
 SAME_SUPPLY = 1e-3  # a transient's supply within 1 mV of the corner's counts as the DC die's supply
 PORTS = ("vref",)  # cmp and core_ok_lv follow dc_top's sources
 UNIT_DEPTH = 5  # dots in xpiesel.xcore.x1x.xg1.xq1.t, a node inside a unit npn13G2
-# The terminals of the npn13G2 arrays never get a starting value. A unit npn13G2 held at a fixed
-# voltage of 0.30 to 0.42 V finds no operating point at 105 C by Newton's method alone, at any
-# tolerance (alone in a deck of its own, fast models), and with the arrays' terminals among the
-# nodesets every state of a fast die needed gmin stepping; left free, the arrays' nodes settle
-# with the rest (doc/failures/die-operating-points.rst).
-ARRAY_NODES = ("xpiesel.va", "xpiesel.vb", "xpiesel.xcore.vq")
+# The terminals of the npn13G2 arrays, the core's and the current test's foot, never get a starting
+# value. A unit npn13G2 held at a fixed voltage of 0.30 to 0.42 V finds no operating point at 105 C
+# by Newton's method alone, at any tolerance (alone in a deck of its own, fast models), and with the
+# arrays' terminals among the nodesets every state of a fast die needed gmin stepping; left free,
+# the arrays' nodes settle with the rest (doc/failures/die-operating-points.rst).
+ARRAY_NODES = ("xpiesel.va", "xpiesel.vb", "xpiesel.xcore.vq", "xpiesel.xsupport.df")
 # ngspice's last resort after gmin and source stepping, a 10 us transient from zero: in the sign-off
 # run of 3bdc10b it ran in 44 of the 96 dies and brought none of them to an operating point. A step
 # size of 0 turns it off.
@@ -541,9 +541,16 @@ class Die:
         self.solve(f"pair {pair} in the loop at {self.temp:g} C", levels_for(self.corner["vdd_logic"], (pair,)),
                    kind=kind)
         self.check_core(where)
-        return {"vref": self.spice.value("v(vref)"),
-                "offset_mv": 1e3 * (self.spice.value("v(xpiesel.va)") - self.spice.value("v(xpiesel.vb)")),
-                "vg": self.spice.value("v(xpiesel.vg)")}
+        return self.loop_state(lambda name: self.spice.value(f"v({name})"))
+
+    @staticmethod
+    def loop_state(volts):
+        """vref, the input offset va - vb, vg, core_ok over the supply and the current test's margin dk - va."""
+        return {"vref": volts("vref"),
+                "offset_mv": 1e3 * (volts("xpiesel.va") - volts("xpiesel.vb")),
+                "vg": volts("xpiesel.vg"),
+                "core_ok": volts("xpiesel.core_ok") / volts("vdd"),
+                "margin_mv": 1e3 * (volts("xpiesel.xsupport.dk") - volts("xpiesel.va"))}
 
     def closed_loops(self, pairs):
         """Each pair in the loop at the corner's temperature, as one sweep, or one at a time where that fails."""
@@ -559,9 +566,7 @@ class Die:
         for pair, index in zip(pairs, indices):
             self.check_core(f"with pair {pair} in the loop at {self.temp:g} C",
                             self.at("xpiesel.vbg", index) / TARGET)
-            loops.append({"vref": self.at("vref", index),
-                          "offset_mv": 1e3 * (self.at("xpiesel.va", index) - self.at("xpiesel.vb", index)),
-                          "vg": self.at("xpiesel.vg", index)})
+            loops.append(self.loop_state(lambda name, index=index: self.at(name, index)))
         return loops
 
     def contest(self, a, b, vg):
@@ -585,19 +590,20 @@ class Die:
         return currents[0], currents[1], gm[a], gm[b]
 
     def over_temperature(self, pair, at_corner):
-        """vref with pair in the loop at every temperature point, stepped outward from the corner's.
+        """The closed loop of pair at every temperature point, stepped outward from the corner's.
 
-        Each point starts from the nodesets of its neighbour towards the corner's temperature.
+        at_corner is the loop's state at the corner's temperature. Each point starts from the nodesets
+        of its neighbour towards the corner's temperature. Returns the temperatures and their states.
         """
-        temps, volts = [self.corner["temp"]], [at_corner]
+        temps, states = [self.corner["temp"]], [at_corner]
         for run in temperature_points(self.corner["temp"]):
             self.solutions[f"loop {pair}"] = self.solutions["loop"]
             for temp in run:
                 temps.append(temp)
-                volts.append(self.closed_loop(pair, temp)["vref"])
+                states.append(self.closed_loop(pair, temp))
         self.temp = self.corner["temp"]
         order = np.argsort(temps)
-        return [temps[index] for index in order], [volts[index] for index in order]
+        return [temps[index] for index in order], [states[index] for index in order]
 
 
 def batch(corner, deck, log):
@@ -684,11 +690,15 @@ def dc_die(corner, full=True):
     # the nested sweep's point instead, the temperature points needed the finer release or stepping
     # far more often (typ, seed 1: 4 fine releases and a stepped point at 92 C, against none)
     die.closed_loop(survivor)
-    temps, volts = die.over_temperature(survivor, loops[survivor]["vref"])
-    for temp, volt in zip(temps, volts):
-        print(f"survivor {survivor} at {temp:.1f} C: vref {1e3 * volt:.4f} mV")
+    temps, states = die.over_temperature(survivor, loops[survivor])
+    for temp, state in zip(temps, states):
+        print(f"survivor {survivor} at {temp:.1f} C: vref {1e3 * state['vref']:.4f} mV, "
+              f"core_ok {state['core_ok']:.3f} of the supply, current test margin {state['margin_mv']:.2f} mV")
+    checked = [forced] + states
     figures.update({
-        "vref_error_pct": signed_worst_error_pct(volts, TARGET),
+        "vref_error_pct": signed_worst_error_pct([state["vref"] for state in states], TARGET),
+        "core_ok_share": min(state["core_ok"] for state in checked),
+        "core_ok_margin_mv": min(state["margin_mv"] for state in checked),
         "survivor_offset_mv": offsets[survivor],
         "selection_loss_mv": selection_loss_mv(survivor, offsets),
         "rest_offset_mv": float(np.mean(list(rests.values()))),
@@ -734,14 +744,6 @@ def timestep_failure(log):
     """The time at which a transient stopped with a timestep too small, or None."""
     match = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", log)
     return float(match.group(1)) if match else None
-
-
-def strobe_edges(t, strobe, half):
-    """Times of the strobe's rises and falls through half."""
-    above = strobe >= half
-    rises = t[1:][~above[:-1] & above[1:]]
-    falls = t[1:][above[:-1] & ~above[1:]]
-    return list(rises), list(falls)
 
 
 def transient_contests(folder):

@@ -126,20 +126,25 @@ def check_core(ratio):
     return low
 
 
+TEMPCO_COLUMNS = 6
+
+
 def tempco(folder):
-    """Box-method temperature coefficient of vref, from sweeps outward from 27 C.
+    """Box-method temperature coefficient of vref, and core_ok in the closed loop, from sweeps outward from 27 C.
 
     tempco_hot runs from 27 C up, tempco_top on from there in finer steps to the hot end, and
-    tempco_cold from 27 C down.
+    tempco_cold from 27 C down. Each holds vref, vbg, core_ok_lv, vdd_logic, and the current test's
+    inputs dk and va.
     """
-    hot_t, (hot_v, hot_bg) = read_wrdata(folder / "tempco_hot.txt", 2)
-    top_t, (top_v, top_bg) = read_wrdata(folder / "tempco_top.txt", 2)
-    cold_t, (cold_v, cold_bg) = read_wrdata(folder / "tempco_cold.txt", 2)
+    parts = [read_wrdata(folder / f"tempco_{name}.txt", TEMPCO_COLUMNS) for name in ("hot", "top", "cold")]
+    (hot_t, hot), (top_t, top), (cold_t, cold) = parts
     temps = np.concatenate((cold_t[::-1], hot_t[1:], top_t))
-    vref = np.concatenate((cold_v[::-1], hot_v[1:], top_v))
-    vbg = np.concatenate((cold_bg, hot_bg, top_bg))
-    return {"core_ratio": check_core(core_ratio(vbg)), "tc_ppm": box_tc_ppm(temps, vref), "vbg_mv": 1e3 * hot_bg[0],
-            "vref_min_mv": 1e3 * vref.min(), "vref_max_mv": 1e3 * vref.max()}
+    vref = np.concatenate((cold[0][::-1], hot[0][1:], top[0]))
+    vbg = np.concatenate((cold[1], hot[1], top[1]))
+    core_ok, logic, dk, va = (np.concatenate((cold[n], hot[n], top[n])) for n in range(2, TEMPCO_COLUMNS))
+    return {"core_ratio": check_core(core_ratio(vbg)), "tc_ppm": box_tc_ppm(temps, vref), "vbg_mv": 1e3 * hot[1][0],
+            "vref_min_mv": 1e3 * vref.min(), "vref_max_mv": 1e3 * vref.max(),
+            "core_ok_share": float(np.min(core_ok / logic)), "core_ok_margin_mv": 1e3 * float(np.min(dk - va))}
 
 
 CORE_STATES_COLUMNS = 9
@@ -184,6 +189,24 @@ def crossings(vg, returned, pct, dead=1e-9):
     return found
 
 
+def current_test_pct(pct, qn, supply):
+    """The core current above which core_ok's current test passes for good, in % of the design current.
+
+    The test passes where its gate qn is low. A test that passes over the whole sweep passes below
+    its lowest current, and one that never passes lies above its highest; either end is returned.
+    """
+    failing = np.nonzero(qn > supply / 2)[0]
+    if failing.size == 0:
+        print(f"core_ok's current test passes over the whole sweep, so below {pct[0]:.1f}% of the design current")
+        return float(pct[0])
+    last = failing[-1]
+    if last == pct.size - 1:
+        print(f"core_ok's current test never passes up to {pct[-1]:.1f}% of the design current")
+        return float(pct[-1])
+    share = (qn[last] - supply / 2) / (qn[last] - qn[last + 1])
+    return float(pct[last] + share * (pct[last + 1] - pct[last]))
+
+
 def core_states(folder):
     """Stable operating points of the core above the start-up's release."""
     vsg, (vg, i_drive, i_amp, vbg, tap, cn, qn, ocn, core_ok), design_tap = read_core_states(folder)
@@ -221,7 +244,7 @@ def core_states(folder):
         print(f"crossing {number}: {at:.1f}% of the design current, slope {slope * 1e6:.3g} uA/V, "
               f"{kind}, {where} the release")
     figures = {"stable_states": len(stable), "unstable_states": len(found) - sum(s[2] for s in found),
-               "release_pct": release}
+               "release_pct": release, "core_ok_pct": current_test_pct(pct, qn, supply)}
     if len(stable) == 1:
         figures["state_pct"] = stable[0][0]
     return figures
@@ -247,14 +270,27 @@ def last_fall(t, signal, level):
     return float(t[index] + (level - signal[index]) / span * (t[index + 1] - t[index]))
 
 
+# Half the lowest logic supply of the corners (1.08 V): a line that never rises counts no edge
+LOGIC_HALF = 0.5
+
+
+def strobe_edges(t, strobe, half):
+    """Times of the strobe's rises and falls through half."""
+    above = strobe >= half
+    rises = t[1:][~above[:-1] & above[1:]]
+    falls = t[1:][above[:-1] & ~above[1:]]
+    return list(rises), list(falls)
+
+
 def powerup(folder):
     """Start-up, final vref, supply current and chosen pair of the whole-circuit transient."""
     t, (vref, vdd, vbg, ready, contest, core_ok, cmp, i_vdd, i_logic, bit0, bit1, bit2, strobe) = \
         read_transient(folder / "powerup.txt", 13)
     window = t >= t[-1] - 20e-6
+    strobes = len(strobe_edges(t, strobe, LOGIC_HALF)[0])
     logic_high = ready.max()
-    if logic_high < 0.5:
-        raise BenchError("ready never rises")
+    if logic_high < LOGIC_HALF:
+        raise BenchError(f"ready never rises, after {strobes} strobes")
     half = logic_high / 2
     ready_time = first_rise(t, ready, half)
     if ready_time is None:
@@ -279,6 +315,7 @@ def powerup(folder):
         "contest_vdd_v": float(np.interp(first_contest, t, vdd)),
         "closing_step_mv": 1e3 * float(np.max(np.abs(vref[after] - final))),
         "vref_peak_mv": 1e3 * float(vref.max()),
+        "strobes": strobes,
     }
 
 

@@ -395,7 +395,8 @@ def test_transient_contests_short_record_raises(tmp_path, wrdata):
     ("vref", True), ("core_ok_lv", False), ("xpiesel.vg", True), ("xpiesel.xcore.ma", True),
     ("xpiesel.xshift.xu3.ctlb", False), ("xpiesel.ctl_hv3", False), ("xpiesel.ctl_hvb3", False),
     ("xpiesel.xcore.x1x.xg1.xq10.s1", False),
-    ("xpiesel.xcore.x1x.xg1.xq1.t", False), ("vdd_src", False), ("ctl_src3", False),
+    ("xpiesel.xcore.x1x.xg1.xq1.t", False), ("xpiesel.xsupport.xfoot.xg1.xq1.t", False),
+    ("xpiesel.xsupport.dk", True), ("vdd_src", False), ("ctl_src3", False),
 ])
 def test_nodesets_skip_the_unit_transistors_inside(name, kept):
     from piesel.die import kept_node
@@ -629,14 +630,17 @@ class StubDie:
 
     def closed_loop(self, pair, temp=None):
         StubDie.calls.append(("loop", pair))
-        return {"vref": 0.601 + 1e-4 * pair, "offset_mv": 0.2 * pair - 0.5, "vg": 2.16}
+        return {"vref": 0.601 + 1e-4 * pair, "offset_mv": 0.2 * pair - 0.5, "vg": 2.16, "core_ok": 1.0,
+                "margin_mv": 18.0 - pair}
 
     def closed_loops(self, pairs):
         return [self.closed_loop(pair) for pair in pairs]
 
     def over_temperature(self, pair, at_corner):
         StubDie.calls.append(("temperature", pair))
-        return [-40.0, 27.0, 105.0], [0.603, at_corner, 0.5985]
+        cold = dict(at_corner, vref=0.603, core_ok=0.98, margin_mv=22.0)
+        hot = dict(at_corner, vref=0.5985, core_ok=0.2, margin_mv=-3.5)
+        return [-40.0, 27.0, 105.0], [cold, at_corner, hot]
 
 
 @pytest.mark.parametrize("full", [True, False])
@@ -656,6 +660,8 @@ def test_dc_die_runs_every_pair_and_the_sweep_only_when_full(monkeypatch, full):
         assert figures["selection_loss_mv"] == pytest.approx(0.2)
         assert abs(figures["best_offset_mv"]) == pytest.approx(0.1)
         assert figures["rest_offset_mv"] == pytest.approx(-0.3 - 0.05)
+        assert figures["core_ok_share"] == pytest.approx(0.2)
+        assert figures["core_ok_margin_mv"] == pytest.approx(-3.5)
     else:
         assert StubDie.calls == [("loop", 0), ("loop", 4)]
         assert "vref_error_pct" not in figures and "selection_loss_mv" not in figures
@@ -663,7 +669,7 @@ def test_dc_die_runs_every_pair_and_the_sweep_only_when_full(monkeypatch, full):
 
 # The arrays' terminals get no nodeset
 
-@pytest.mark.parametrize("name", ["xpiesel.va", "xpiesel.vb", "xpiesel.xcore.vq"])
+@pytest.mark.parametrize("name", ["xpiesel.va", "xpiesel.vb", "xpiesel.xcore.vq", "xpiesel.xsupport.df"])
 def test_array_terminals_are_never_kept(name):
     from piesel.die import kept_node
     assert not kept_node(name)
@@ -756,13 +762,15 @@ class SweepSpice(LadderSpice):
         values = []
         for pair in range(1, 8):
             volts = {"vref": 0.6 + 1e-3 * pair, "xpiesel.va": 0.5 + 1e-4 * pair, "xpiesel.vb": 0.5,
-                     "xpiesel.vg": 2.2, "xpiesel.vbg": 0.6}[name]
+                     "xpiesel.vg": 2.2, "xpiesel.vbg": 0.6, "xpiesel.core_ok": 3.3 - 0.4 * pair, "vdd": 3.3,
+                     "xpiesel.xsupport.dk": 0.52}[name]
             values += [0.0] * 9 + [volts]
         return values
 
     def value(self, expression):
         return {"v(vref)": 0.6, "v(xpiesel.va)": 0.5, "v(xpiesel.vb)": 0.5, "v(xpiesel.vg)": 2.2,
-                "v(xpiesel.vbg)": 0.6}[expression]
+                "v(xpiesel.vbg)": 0.6, "v(xpiesel.core_ok)": 3.3, "v(vdd)": 3.3,
+                "v(xpiesel.xsupport.dk)": 0.52}[expression]
 
     def node_voltages(self):
         return dict(super().node_voltages(), index=-1)
@@ -774,6 +782,8 @@ def test_closed_loops_read_each_state_at_the_end_of_its_release(tmp_path):
     loops = die.closed_loops(list(range(1, 8)))
     assert [loop["vref"] for loop in loops] == pytest.approx([0.6 + 1e-3 * pair for pair in range(1, 8)])
     assert loops[2]["offset_mv"] == pytest.approx(0.3)
+    assert loops[2]["core_ok"] == pytest.approx(2.1 / 3.3) and loops[6]["core_ok"] == pytest.approx(0.5 / 3.3)
+    assert loops[2]["margin_mv"] == pytest.approx(19.7)
     assert die.solutions["loop"]["index"] == -1 and die.sourced == "batch"
     assert any(command.startswith("dc vrelax 0 9 1 vstate 0 6 1") for command in die.spice.commands)
 

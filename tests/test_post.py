@@ -294,8 +294,12 @@ def states_current(vsg):
     return DESIGN * (np.clip(vsg - 0.8, 0.0, None) / 0.33) ** 2
 
 
-def write_core_states(wrdata, returned, release=75.0, top=1.9, start=1.13, current=None):
-    """Both sweeps of core_states for a returned current given as a function of % of the design current."""
+def write_core_states(wrdata, returned, release=75.0, top=1.9, start=1.13, current=None, passes=85.0):
+    """Both sweeps of core_states for a returned current given as a function of % of the design current.
+
+    The current test's gate qn falls linearly from the supply to zero between passes - 1% and
+    passes + 1% of the design current.
+    """
     current = current or states_current
     for name, vsg in (("core_states_fine.txt", np.arange(1.03, start + 0.1 + 1e-9, 0.002)),
                       ("core_states_coarse.txt", np.arange(start + 0.11, top + 1e-9, 0.01))):
@@ -303,9 +307,10 @@ def write_core_states(wrdata, returned, release=75.0, top=1.9, start=1.13, curre
         pct = 100.0 * branch / DESIGN
         loop = returned(pct)
         cn = np.where(pct < release, STATES_SUPPLY, 0.0)
+        qn = STATES_SUPPLY * np.clip((passes + 1.0 - pct) / 2.0, 0.0, 1.0)
         high = np.full_like(vsg, STATES_SUPPLY)
         wrdata(name, vsg, STATES_SUPPLY - vsg, -loop, loop, STATES_R3 * branch, branch / 8,
-               cn, 0 * vsg, high, high)
+               cn, qn, high, high)
     # The closed loop at the design current, vbg at 600 mV
     wrdata("core_states_loop.txt", np.array([0.0]), np.array([0.6]), np.array([DESIGN / 8]))
 
@@ -340,6 +345,26 @@ def test_core_states_one_stable_crossing(tmp_path, wrdata):
     assert figures["unstable_states"] == 0
     assert figures["state_pct"] == pytest.approx(100.0, abs=0.5)
     assert figures["release_pct"] == pytest.approx(75.0, abs=1.0)
+
+
+@pytest.mark.parametrize("passes", [80.0, 88.0])
+def test_core_states_current_test_passes_where_qn_falls(tmp_path, wrdata, passes):
+    write_core_states(wrdata, lambda pct: 1e-7 * (pct - 100.0), passes=passes)
+    assert core_states(tmp_path)["core_ok_pct"] == pytest.approx(passes, abs=0.05)
+
+
+def test_core_states_current_test_that_never_passes_gives_the_highest_current(tmp_path, wrdata, capsys):
+    write_core_states(wrdata, lambda pct: 1e-7 * (pct - 100.0), passes=1e6)
+    figures = core_states(tmp_path)
+    assert figures["core_ok_pct"] == pytest.approx(100.0 * states_current(1.9) / DESIGN)
+    assert "never passes" in capsys.readouterr().out
+
+
+def test_core_states_current_test_passing_throughout_gives_the_lowest_current(tmp_path, wrdata, capsys):
+    write_core_states(wrdata, lambda pct: 1e-7 * (pct - 100.0), passes=0.0)
+    figures = core_states(tmp_path)
+    assert figures["core_ok_pct"] == pytest.approx(100.0 * states_current(1.03) / DESIGN)
+    assert "passes over the whole sweep" in capsys.readouterr().out
 
 
 def test_core_states_three_crossings(tmp_path, wrdata):
@@ -467,15 +492,28 @@ COLD = np.array([27.0, 13.6, 0.2, -13.2, -26.6, -40.0])
 TOP = 5  # the last five hot points are the fine steps of tempco_top
 
 
-def write_tempco(wrdata, hot_v, cold_v, hot_ratio=None, cold_ratio=None):
-    """The sweeps from 27 C, with vbg set for the given core current ratios."""
+LOGIC = 1.2
+
+
+def write_tempco(wrdata, hot_v, cold_v, hot_ratio=None, cold_ratio=None, hot_ok=None, cold_ok=None,
+                 margin_mv=lambda temps: 20.0 - 0.05 * (temps - 27.0), hot_vbg=None):
+    """The sweeps from 27 C, with vbg set for the given core current ratios.
+
+    core_ok_lv is at the logic supply unless given, and dk - va falls from 23.35 mV at -40 C to
+    16.1 mV at 105 C unless margin_mv gives it.
+    """
     hot_ratio = np.ones_like(HOT) if hot_ratio is None else np.asarray(hot_ratio)
     cold_ratio = np.ones_like(COLD) if cold_ratio is None else np.asarray(cold_ratio)
+    hot_ok = np.full_like(HOT, LOGIC) if hot_ok is None else np.asarray(hot_ok)
+    cold_ok = np.full_like(COLD, LOGIC) if cold_ok is None else np.asarray(cold_ok)
+    hot_vbg = 0.6 * hot_ratio if hot_vbg is None else np.asarray(hot_vbg)
     hot_v = np.asarray(hot_v)
-    for name, temps, vref, ratio in (("hot", HOT[:-TOP], hot_v[:-TOP], hot_ratio[:-TOP]),
-                                     ("top", HOT[-TOP:], hot_v[-TOP:], hot_ratio[-TOP:]),
-                                     ("cold", COLD, cold_v, cold_ratio)):
-        wrdata(f"tempco_{name}.txt", temps, vref, 0.6 * ratio)
+    for name, temps, vref, vbg, ok in (("hot", HOT[:-TOP], hot_v[:-TOP], hot_vbg[:-TOP], hot_ok[:-TOP]),
+                                       ("top", HOT[-TOP:], hot_v[-TOP:], hot_vbg[-TOP:], hot_ok[-TOP:]),
+                                       ("cold", COLD, cold_v, 0.6 * cold_ratio, cold_ok)):
+        va = 0.55 - 2e-3 * (temps - 27.0)
+        wrdata(f"tempco_{name}.txt", temps, vref, vbg, ok, np.full_like(temps, LOGIC),
+               va + 1e-3 * margin_mv(temps), va)
 
 
 def linear(temps, slope):
@@ -521,6 +559,29 @@ def test_tempco_low_core_current_raises(tmp_path, wrdata, sweep):
     write_tempco(wrdata, linear(HOT, 10e-6), linear(COLD, 10e-6), **low)
     with pytest.raises(BenchError, match="50.0%"):
         tempco(tmp_path)
+
+
+def test_tempco_core_ok_share_and_margin_in_the_closed_loop(tmp_path, wrdata):
+    write_tempco(wrdata, linear(HOT, 10e-6), linear(COLD, 10e-6))
+    figures = tempco(tmp_path)
+    assert figures["core_ok_share"] == pytest.approx(1.0)
+    assert figures["core_ok_margin_mv"] == pytest.approx(16.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("hot_low, cold_low", [(0.3, 0.9), (0.9, 0.3)])
+def test_tempco_core_ok_share_is_the_lowest_of_both(tmp_path, wrdata, hot_low, cold_low):
+    hot_ok = np.full_like(HOT, LOGIC)
+    hot_ok[-1] = hot_low * LOGIC
+    cold_ok = np.full_like(COLD, LOGIC)
+    cold_ok[-1] = cold_low * LOGIC
+    write_tempco(wrdata, linear(HOT, 10e-6), linear(COLD, 10e-6), hot_ok=hot_ok, cold_ok=cold_ok)
+    assert tempco(tmp_path)["core_ok_share"] == pytest.approx(0.3)
+
+
+def test_tempco_margin_takes_its_sign(tmp_path, wrdata):
+    # The current test fails below 0 C: dk lies under va there
+    write_tempco(wrdata, linear(HOT, 10e-6), linear(COLD, 10e-6), margin_mv=lambda temps: 0.3 * temps)
+    assert tempco(tmp_path)["core_ok_margin_mv"] == pytest.approx(-12.0, abs=1e-6)
 
 
 def test_tempco_swapped_sweeps_raise(tmp_path, wrdata):
@@ -575,10 +636,13 @@ def powerup_signals(chosen=6):
             else 1.2 - edge(t, 150e-6, 1e-6) for index in range(3)]
     i_vdd = np.where(t < 200e-6, -100e-6, -20e-6)
     i_logic = np.where(t < 200e-6, -5e-6, -1e-6)
+    # Two 1 us strobes in each contest, at 3 and 8 us into it
+    strobe = sum(edge(t, start, 50e-9) - edge(t, start + 1e-6, 50e-9)
+                 for start in 40e-6 + 15e-6 * np.arange(7)[:, None] + np.array([3e-6, 8e-6]) for start in start)
     return {"vref": vref, "vdd": vdd, "vbg": np.full_like(t, 0.6), "ready": edge(t, 145.5e-6, 1e-6),
             "contest": contest, "core_ok": edge(t, 30e-6, 1e-6), "cmp": np.zeros_like(t),
             "i_vdd": i_vdd, "i_logic": i_logic, "bit0": bits[0], "bit1": bits[1], "bit2": bits[2],
-            "strobe": np.zeros_like(t)}
+            "strobe": strobe}
 
 
 def write_powerup(wrdata, signals):
@@ -598,6 +662,7 @@ def test_powerup_figures(tmp_path, wrdata, chosen):
     assert figures["contest_vdd_v"] == pytest.approx(1.3365, abs=1e-6)
     assert figures["closing_step_mv"] == pytest.approx(10.0, abs=1e-4)
     assert figures["vref_peak_mv"] == pytest.approx(1e3 * FINAL + 10.0, abs=0.01)
+    assert figures["strobes"] == 14
 
 
 def test_powerup_ready_sets_startup_after_settling(tmp_path, wrdata):
@@ -620,8 +685,16 @@ def test_powerup_ready_never_rises_raises(tmp_path, wrdata):
     signals = powerup_signals()
     signals["ready"] = np.zeros_like(POWER_T)
     write_powerup(wrdata, signals)
-    with pytest.raises(BenchError, match="ready never rises"):
+    with pytest.raises(BenchError, match="ready never rises, after 14 strobes"):
         powerup(tmp_path)
+
+
+def test_powerup_counts_strobes_that_stop_early(tmp_path, wrdata):
+    # The logic restarts after the third contest's first phase and runs all seven again
+    signals = powerup_signals()
+    signals["strobe"] = signals["strobe"] + edge(POWER_T, 41e-6, 50e-9) - edge(POWER_T, 42e-6, 50e-9)
+    write_powerup(wrdata, signals)
+    assert powerup(tmp_path)["strobes"] == 15
 
 
 def test_powerup_ready_high_from_start_raises(tmp_path, wrdata):
@@ -681,7 +754,8 @@ def test_main_prints_figures(tmp_path, wrdata, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["tempco"]) == 0
     figures = figures_printed(capsys.readouterr().out)
-    assert set(figures) == {"core_ratio", "tc_ppm", "vbg_mv", "vref_min_mv", "vref_max_mv"}
+    assert set(figures) == {"core_ratio", "tc_ppm", "vbg_mv", "vref_min_mv", "vref_max_mv", "core_ok_share",
+                            "core_ok_margin_mv"}
     assert figures["tc_ppm"] == pytest.approx(10.0 / (1.0 + 18.1e-5), rel=1e-6)
     assert figures["vref_min_mv"] == pytest.approx(599.598, abs=1e-3)
 
@@ -754,8 +828,6 @@ def test_read_transient_keeps_a_strictly_rising_record(wrdata):
 
 
 def test_tempco_vbg_is_the_hot_sweeps_first_point(tmp_path, wrdata):
-    vbg_hot = 0.6012 + 1e-5 * (HOT - 27.0)
-    for name, temps, vbg in (("hot", HOT[:-TOP], vbg_hot[:-TOP]), ("top", HOT[-TOP:], vbg_hot[-TOP:]),
-                             ("cold", COLD, np.full_like(COLD, 0.5990))):
-        wrdata(f"tempco_{name}.txt", temps, linear(temps, 10e-6), vbg)
+    write_tempco(wrdata, linear(HOT, 10e-6), linear(COLD, 10e-6), cold_ratio=np.full_like(COLD, 0.5990 / 0.6),
+                 hot_vbg=0.6012 + 1e-5 * (HOT - 27.0))
     assert tempco(tmp_path)["vbg_mv"] == pytest.approx(601.2, abs=1e-9)

@@ -39,7 +39,12 @@ Voffset vb_amp vb dc {offset_mv * 1e-3}
 * same figures (settle_us, vref_peak_mv and release_pct to their printed digits, schematic). With
 * KLU at a reltol of 1e-4 the 10 us ramp of the typical corner had stopped at 30 us with a timestep
 * too small in the npn13G2 array.
-.option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 klu
+* 0.1 fF from every node to ground: without it the slow corner's 10 us ramp at -1.6 mV stopped with
+* a timestep too small on the 1x array at 15.2 us once core_ok had a current test of its own. The
+* same run passed with 10 TOhm from every node, or with trapezoidal integration, but each of those
+* stopped another 10 us ramp (fast at -1.6 mV, typ at +1.6 mV); with this shunt all twelve run
+* through (doc/failures/core-ok-current-test.rst).
+.option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 klu cshunt=1e-16
 .save v(vdd) v(vbg) v(core_ok) v(vref) v(xsupport.cn) @n.xsupport.xpx.nsg13_hv_pmos[ids]
 
 .control

@@ -53,8 +53,8 @@ XRF  df   vss  vss rppd w=1u l=3846u b=0       ; 1 MOhm, keeps the foot below va
 Xfoot df   df   vss npn_foot32                  ; 128 unit areas, 2 nA each at 27 C against 11 nA in the core
 
 * Comparator, dk > va
-* Balanced, so the threshold is the ladder's alone. Large devices keep its offset near 1 mV (1 sigma),
-* about 1.5% of the trip at 105 C.
+* Balanced, so the threshold is the ladder's alone. The kit's mismatch figures give each input device
+* 0.5 mV and each load 0.55 mV (1 sigma), against about 12 mV between dk and va at 105 C.
 XPQ  cq   vg   vdd vdd sg13_hv_pmos w=5u l=30u ; 0.5 uA tail
 XP7  q1   dk   cq  cq  sg13_hv_pmos w=20u l=4u
 XP8  qo   va   cq  cq  sg13_hv_pmos w=20u l=4u

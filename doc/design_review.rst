@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan of Piesel was reviewed before any circuit was designed, a second review of the plan
-added two cases, and a third review followed the first landing (R13 to R25). Each finding below
-is listed with its failing case, its severity, the fix, and the test or run that covers it. The
-results name the run that made them. Every circuit figure here is from the schematic
-(transistors, estimated junction areas and wire loads) unless it says extracted.
+added two cases, and a third review followed the first landing (R13 to R25). R26 was found later,
+at the fast corner. Each finding below is listed with its failing case, its severity, the fix, and
+the test or run that covers it. The results name the run that made them. Every circuit figure
+here is from the schematic (transistors, estimated junction areas and wire loads) unless it says
+extracted.
 
 First review
 ------------
@@ -249,3 +250,23 @@ The third review followed the first landing and its measured cases.
      - One die timed both ways; runs ordered by the lock; the transients trimmed.
      - The README's CPU table; the wall time of .ci/run.
      - One die timed both ways: the batch dc temp sweep cost 180 s for its 14 steps, the stepped operating points about 3 s each, with one or two hot points needing gmin stepping (50 s); a typical die cost 261 s and a slow die 326 s (sign-off run of a8bf511). Seed 1 timed again with states released from pins: about 5.5 s a state, 4 s of it rebuilding the circuit, since a second analysis of a built circuit costs about 30 s more (ngspice evaluates the 2,304 npn13G2 model cards' temperature expressions again); the eight closed loops as one sweep save 22 s a die, a contest's two phases as one sweep nothing. Dies now cost 239, 224 and 216 s on average at typ, slow and fast, core_states 105 s a run against 242 s (sign-off run of 41e0c40). Then a reset took 2.4 s of a state's 3.1 s, most of it reading the level shifters' 552 PSP model cards: the DC die now holds their outputs at the rails in their place, and with KLU in core_start and the AC and DC benches a die costs 89, 96 and 93 s at typ, slow and fast, the slow 1 ms ramp 285 s of analysis against 1,036 s, and the whole .ci/run 46.9 minutes (sign-off run of a7f9ffc, doc/failures/signoff-run-time.rst).
+
+Later finding
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result so far
+   * - R26
+     - Fast process below 87 °C: core_ok's rhigh current test never passes, so no contest runs.
+     - blocker
+     - Own rppd tap with an npn13G2 foot, balanced comparator.
+     - core_ok rows; startup_time_fast_room.
+     - RESULT

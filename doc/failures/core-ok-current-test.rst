@@ -40,6 +40,13 @@ current at 11.8 to 22.1 mV. Upward sweeps from a low current at -40 °C started 
 transient operating point, after gmin and source stepping failed without nodesets, and carried a
 foot 76 mV low for several steps, so those sweeps start at the top.
 
+At the crossings of crossings/crossings.toml that pair npn13G2 at wcs with rppd at bcs (tt MOS at
+3.3 V and ss MOS at 2.7 V) and npn13G2 at bcs with rppd at wcs, tempco gives core_ok high from -40
+to 105 °C with dk - va at least 12.73, 12.73 and 11.76 mV, and the power-up with tt MOS, rppd at bcs
+and npn13G2 at wcs at 27 °C runs its 14 strobes and starts up in 312.0 us, VREF 605.83 mV on pair 2
+(`signoff sim crossings/crossings.toml tempco` and `powerup --at temp=27`, schematic). The rest of
+make crossings was not run.
+
 The same trip from core_states, the whole reference with the loop broken at vg, is 83.0 to 85.9%
 at -40 and 105 °C, 2.7 and 3.6 V at typ, slow and fast, with one stable state in each run, and
 tempco gives core_ok high from -40 to 105 °C at every corner with dk - va at least 12.0 mV
@@ -81,3 +88,14 @@ the fast process and 27 °C: 14 strobes, start-up at 303.0 us, VREF 597.69 mV on
 (`signoff sim signoff/piesel.toml powerup --corner fast --at temp=27`, schematic), so the deck keeps
 Gear's method. Trapezoidal integration in the deck had stopped both slow choice dies at 102 us in
 every attempt of the die runner, where Gear's method carries them.
+
+core_start after the change
+---------------------------
+In the sign-off run of b662357 (clean clone, empty HOME) every row held but one run of core_start:
+the slow corner's 10 us ramp at -1.6 mV stopped with a timestep too small on the first unit of the
+1x array at 15.2 us, so core_startup_negative_offset had no value there. The twelve core_start runs
+were then run with one option added to the deck each time (`signoff sim` of a copy of the
+configuration, schematic): 10 TOhm from every node carried that run through but stopped the fast
+corner's 10 us ramp at -1.6 mV at 9.5 us; trapezoidal integration stopped the typical 10 us ramp at
++1.6 mV at 5.8 us; 0.1 fF from every node ran all twelve through, settling 29.4 to 31.1 us after the
+10 us ramps and before the end of the 1 ms ramps. The deck takes the 0.1 fF shunt.

@@ -71,7 +71,7 @@
 + v(xbuffer.xamp.stack)=0.8424 v(xbuffer.xamp.tail)=1.0963 v(xcomparator.clk)=0.0000 v(xcomparator.common)={vdd-0.0001-1.00*iload}
 + v(xcomparator.gatemid)=0.0558 v(xcomparator.lm)={vdd-0.0001-1.00*iload} v(xcomparator.lp)={vdd-0.0001-1.00*iload} v(xcomparator.off)={vdd-0.0001-1.00*iload}
 + v(xcomparator.outm)={vdd-0.0001-1.00*iload} v(xcomparator.outp)={vdd-0.0001-1.00*iload} v(xcomparator.prem)={vdd-0.0001-1.00*iload} v(xcomparator.prep)={vdd-0.0001-1.00*iload}
-+ v(xcomparator.q)=0.0000 v(xcomparator.qa)={vdd-0.0001-1.00*iload} v(xcomparator.qb)={vdd-0.0001-1.00*iload} v(xcomparator.qc)={vdd-0.0292-1.02*iload}
++ v(xcomparator.q)=0.0000 v(xcomparator.qa)={vdd-0.0001-1.00*iload} v(xcomparator.qb)={vdd-0.0001-1.00*iload} v(xcomparator.qc)={vdd-0.0292-1.00*iload}
 + v(xcomparator.qd)={vdd-0.0001-1.00*iload} v(xcomparator.setm)=0.0000 v(xcomparator.setp)=0.0000 v(xcomparator.strobeb)={vdd-0.0001-1.00*iload}
 + v(xcomparator.tail1)={vdd-0.0001-1.00*iload} v(xcomparator.tail2)={vdd-0.0001-1.00*iload} v(xcomparator.tailcopy1)=0.0000 v(xcomparator.tailcopy2)=0.0000
 + v(xcomparator.xm)={vdd-0.0001-1.00*iload} v(xcomparator.xp)={vdd-0.0001-1.00*iload} v(xcore.ma)={vdd-1.0777-1.00*iload} v(xcore.mb)={vdd-1.0777-1.00*iload}

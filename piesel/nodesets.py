@@ -29,6 +29,12 @@ from pathlib import Path
 KEEP = re.compile(r"^(?:[a-z_0-9]+|x(?:core|support|amp|bank|comparator|shift)\.[a-z_0-9]+"
                   r"|xbuffer\.xamp\.[a-z_0-9]+)$")
 SKIP = {"vdd", "vdd_src", "vdd_logic", "ctl", "ctl_src", "vg_amp"}
+# The npn13G2 arrays' terminals, which the reference's benches leave to settle with the rest. Held
+# by a nodeset, a unit npn13G2 at 0.30 to 0.42 V finds no operating point at 105 C by Newton's
+# method alone, so the fast corner's first point needed gmin stepping: supply_check at fast took
+# 118 s of analysis with them, 14 s without. The blocks' nodesets keep them: core_states moves the
+# supply off the corner's, and at slow and 3.6 V its first point found no solution without them.
+ARRAYS = {"va", "vb", "xcore.vq", "xsupport.df"}
 PORTS = {"vref", "cmp", "core_ok_lv"}
 VDD = 3.3
 
@@ -98,11 +104,15 @@ def parse_raw(text):
     return points
 
 
-def nodeset_lines(nodes, loaded, prefix, vdd=VDD):
-    """Return .nodeset continuation lines for the kept nodes, the upper ones relative to vdd."""
+def nodeset_lines(nodes, loaded, prefix, vdd=VDD, arrays=True):
+    """Return .nodeset continuation lines for the kept nodes, the upper ones relative to vdd.
+
+    arrays=False leaves out the terminals of the npn13G2 arrays (ARRAYS).
+    """
     entries = []
     for name in sorted(nodes):
-        if name in SKIP or not KEEP.match(name) or name.startswith(("i(", "@")):
+        if name in SKIP or not (arrays or name not in ARRAYS) or not KEEP.match(name) \
+                or name.startswith(("i(", "@")):
             continue
         volts = nodes[name]
         slope = (loaded[name] - volts) / FULL_LOAD
@@ -116,8 +126,8 @@ def nodeset_lines(nodes, loaded, prefix, vdd=VDD):
     return lines
 
 
-def write(nodes, loaded, path, prefix):
-    lines = nodeset_lines(nodes, loaded, prefix)
+def write(nodes, loaded, path, prefix, arrays=True):
+    lines = nodeset_lines(nodes, loaded, prefix, arrays=arrays)
     if not lines:
         raise ValueError("no node of the reference to write")
     text = ["* Nodesets of the reference, written by python3 -m piesel.nodesets; do not edit.",
@@ -131,7 +141,7 @@ CORNERS = {"slow": "vdd_logic < 1.14", "fast": "vdd_logic > 1.26", "typ": None}
 HEADER = "* Nodesets of the reference, written by python3 -m piesel.nodesets; do not edit."
 
 
-def write_corners(sweeps, path, prefix):
+def write_corners(sweeps, path, prefix, arrays=True):
     """Write one nodeset set a corner; sweeps maps a corner to (no load, full load, supply)."""
     if "typ" not in sweeps or set(sweeps) - set(CORNERS):
         raise ValueError(f"corners {sorted(sweeps)}: typ and any of slow and fast expected")
@@ -139,7 +149,7 @@ def write_corners(sweeps, path, prefix):
     others = [corner for corner in CORNERS if corner in sweeps and CORNERS[corner]]
     for number, corner in enumerate(others + ["typ"]):
         nodes, loaded, vdd = sweeps[corner]
-        lines = nodeset_lines(nodes, loaded, prefix, vdd)
+        lines = nodeset_lines(nodes, loaded, prefix, vdd, arrays)
         if not lines:
             raise ValueError(f"no node of the reference to write at {corner}")
         if CORNERS[corner]:
@@ -173,7 +183,7 @@ def main(argv=None):
             missing = sorted(set(nodes) - set(loaded))
             if missing:
                 raise ValueError(f"{corner}: the full-load point lacks {len(missing)} nodes, {missing[0]} first")
-        write_corners(sweeps, benches / "nodesets_top.inc", "xpiesel.")
+        write_corners(sweeps, benches / "nodesets_top.inc", "xpiesel.", arrays=False)
         write_corners(sweeps, benches / "nodesets_blocks.inc", "")
         return 0
     if len(argv) == 1 and argv[0].endswith(".raw"):
@@ -190,7 +200,7 @@ def main(argv=None):
     missing = sorted(set(nodes) - set(loaded))
     if missing:
         raise ValueError(f"the full-load file lacks {len(missing)} nodes, {missing[0]} first")
-    write(nodes, loaded, benches / "nodesets_top.inc", "xpiesel.")
+    write(nodes, loaded, benches / "nodesets_top.inc", "xpiesel.", arrays=False)
     write(nodes, loaded, benches / "nodesets_blocks.inc", "")
     return 0
 

@@ -27,13 +27,13 @@ ENTRIES = [
 ]
 
 
-def expected_lines(prefix):
-    entries = [entry.format(prefix=prefix) for entry in ENTRIES]
-    return ["+ " + " ".join(entries[0:4]), "+ " + " ".join(entries[4:8]), "+ " + entries[8]]
+def expected_lines(prefix, arrays=True):
+    entries = [entry.format(prefix=prefix) for entry in ENTRIES if arrays or "va)" not in entry]
+    return ["+ " + " ".join(entries[start:start + 4]) for start in range(0, len(entries), 4)]
 
 
-def expected_file(prefix):
-    lines = expected_lines(prefix)
+def expected_file(prefix, arrays=True):
+    lines = expected_lines(prefix, arrays)
     return "\n".join([HEADER, ".nodeset " + lines[0][2:]] + lines[1:]) + "\n"
 
 
@@ -99,7 +99,15 @@ def test_entry_of_one_node(volts, loaded, entry):
                                   "xcore.xma.net1", "xshift.x3.out", "xbuffer.xmp.d", "xother.a", "i(vload)",
                                   "@n.xcore.xma.nsg13_hv_pmos[ids]"])
 def test_entry_left_out(name):
-    assert nodeset_lines({name: 0.5, "va": 0.5}, {name: 0.5, "va": 0.5}, "x.") == ["+ v(x.va)=0.5000"]
+    assert nodeset_lines({name: 0.5, "vbg": 0.5}, {name: 0.5, "vbg": 0.5}, "x.") == ["+ v(x.vbg)=0.5000"]
+
+
+@pytest.mark.parametrize("name", ["va", "vb", "xcore.vq", "xsupport.df"])
+def test_array_terminals_left_out_on_request(name):
+    nodes = {name: 0.5, "vbg": 0.6}
+    assert nodeset_lines(nodes, nodes, "x.", arrays=False) == ["+ v(x.vbg)=0.6000"]
+    assert nodeset_lines(nodes, nodes, "x.") == [" ".join(["+"] + sorted([f"v(x.{name})=0.5000", "v(x.vbg)=0.6000"],
+                                                                        key=lambda entry: entry[4:]))]
 
 
 @pytest.mark.parametrize("name", ["vref", "cmp", "core_ok_lv"])
@@ -117,7 +125,7 @@ def test_lines_hold_four_entries():
 
 def test_missing_full_load_node_raises():
     with pytest.raises(KeyError):
-        nodeset_lines({"va": 0.5, "vb": 0.5}, {"va": 0.5}, "")
+        nodeset_lines({"vg": 2.1, "vbg": 0.6}, {"vg": 2.1}, "")
 
 
 # Files
@@ -148,7 +156,7 @@ def in_checkout(monkeypatch, tmp_path):
 def test_main_writes_both_files(tmp_path, monkeypatch):
     benches = in_checkout(monkeypatch, tmp_path)
     assert main([str(NO_LOAD), str(FULL_LOAD)]) == 0
-    assert (benches / "nodesets_top.inc").read_text() == expected_file("xpiesel.")
+    assert (benches / "nodesets_top.inc").read_text() == expected_file("xpiesel.", arrays=False)
     assert (benches / "nodesets_blocks.inc").read_text() == expected_file("")
 
 
@@ -231,13 +239,13 @@ def test_main_reads_a_raw_sweep(tmp_path, monkeypatch):
     raw = tmp_path / "nodes.raw"
     raw.write_text(RAW)
     written = {}
-    monkeypatch.setattr(nodesets, "write",
-                        lambda nodes, loaded, path, prefix: written.update({Path(path).name: (nodes, loaded, prefix)}))
+    monkeypatch.setattr(nodesets, "write", lambda nodes, loaded, path, prefix, arrays=True:
+                        written.update({Path(path).name: (nodes, loaded, prefix, arrays)}))
     assert nodesets.main([str(raw)]) == 0
-    nodes, loaded, prefix = written["nodesets_top.inc"]
+    nodes, loaded, prefix, arrays = written["nodesets_top.inc"]
     assert nodes["vref"] == 0.6004 and loaded["vref"] == 0.6002
-    assert prefix == "xpiesel."
-    assert written["nodesets_blocks.inc"][2] == ""
+    assert prefix == "xpiesel." and not arrays
+    assert written["nodesets_blocks.inc"][2:] == ("", True)
 
 
 # One set a corner
@@ -292,6 +300,7 @@ def test_main_writes_corner_sets_from_sweeps(tmp_path, monkeypatch):
     assert main([f"typ={raw}", f"slow={raw}"]) == 0
     text = (benches / "nodesets_top.inc").read_text()
     assert text.count("\n.nodeset ") == 2 and ".if (vdd_logic < 1.14)" in text
+    assert "v(xpiesel.va)" not in text and "v(va)" in (benches / "nodesets_blocks.inc").read_text()
 
 
 def test_main_corner_sweep_missing_raises(tmp_path, monkeypatch):

@@ -73,3 +73,24 @@ The sign-off run of a7f9ffc recorded 18,458 s of CPU time against 45,727 s, the 
 8,360 s of it, and the whole of ``.ci/run`` took 46.9 minutes of wall time and 355 minutes of user
 CPU time on eight cores, against 119.5 and 881 (README, Run times). On a machine of two cores the
 same 355 minutes of CPU time would take about three hours.
+
+The fast corner's first point
+-----------------------------
+Once core_ok had a current test of its own and the power-up at the fast process and 27 °C had
+joined the sign-off, the whole of ``.ci/run`` took 59.9 and 64.2 minutes (clean clones of b662357
+and dbd05f9, 26,835 and 28,412 s of user CPU time). The DC and AC benches at fast each began with
+ngspice's dynamic gmin stepping: the benches' nodesets held the terminals of the npn13G2 arrays
+(va, vb, vq and the current test's foot), where a unit npn13G2 held at 0.30 to 0.42 V finds no
+operating point at 105 °C by Newton's method alone, as the die runner had found
+(doc/failures/die-operating-points.rst).
+
+Fix
+~~~
+make nodesets leaves those four nodes out of the reference's nodesets, benches/nodesets_top.inc
+(piesel/nodesets.py, ARRAYS). The blocks' nodesets keep them, since core_states moves the supply
+off the corner's: at slow and 3.6 V its first point found no operating point without them. At
+fast, noise took 51 s of analysis against 334 s, supply_check 31 against 138, psrr 27 and 32
+against 112 and 124, buffer_loop 21 and 21 against 92 and 139, core_loop 32 against 168, load 9
+against 68 and tempco 344 against 396, with the same figures to their printed digits but
+load_reg_mv (0.012338 against 0.012206 mV); typ and slow gave the same figures, load_reg_mv to
+within 0.25 uV (`signoff sim` of each bench, schematic, against the run of dbd05f9).

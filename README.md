@@ -94,6 +94,17 @@ with followers that wake the error amplifier after a ramp, met the peak on the 1
 corner but made core_ok drop during the contests of fast choice die 2, so it was taken out again
 (doc/failures/buffer-hold.rst).
 
+core_ok tells the logic that the core and the supply are ready for the contests. Its current test
+compares va with dk, an eighth of the core current through 85 kOhm of rppd above a foot of 1 MOhm of
+rppd shunted by npn13G2 at about a fifth of the current density of the core's 1x units. Every
+resistor of the test is rppd like the core's own, so the kit's resistor corners move dk and va
+together, and the foot's lower density adds a PTAT share to dk − va that holds the trip over
+temperature. The test passes at 83.0 to 85.9% of the design current at −40 and 105 °C, 2.7 and
+3.6 V, at every corner (core_states). The start-up keeps its rhigh detector, which lets go at 66 to
+73% at typ and slow but at 82 to 90% at fast, so there core_ok can rise a little before the
+start-up has let go. In the closed loop dk exceeds va by at least 12.0 mV from −40 to 105 °C, and
+by at least 10.7 mV on every die of the mismatch set (doc/failures/core-ok-current-test.rst).
+
 ![Power-up at typ](doc/powerup_typ.png)
 
 ![VREF over temperature](doc/tempco.png)
